@@ -1,0 +1,53 @@
+duragc gain: zero sample at code 16, then 0.5 V differential output at every code
+.include $ROOT/netlist/duragc_chan.spice
+
+.param per=10u t0=100n warm=6
+.param tcode={t0+(warm+1)*per-per/4}
+
+vdd vdd 0 {vdd}
+vbuf vddb 0 {vdd}
+vcmsrc vcms 0 {vdd/2}
+rvcm vcms vcm 1k
+vthpsrc vthps 0 {vdd/2+0.25}
+vthnsrc vthns 0 {vdd/2-0.25}
+rthp vthps vthp 1k
+rthn vthns vthn 1k
+ibias vdd ibias 10u
+
+* source for code N is 0.5/N, changed in mid hold before its sample
+vsig sig 0 pwl(0 0 67.6u 0 67.601u 0.5 77.6u 0.5 77.601u 0.25 87.6u 0.25 87.601u 0.1666667
++ 97.6u 0.1666667 97.601u 0.125 107.6u 0.125 107.601u 0.1 117.6u 0.1 117.601u 0.08333333
++ 127.6u 0.08333333 127.601u 0.07142857 137.6u 0.07142857 137.601u 0.0625 147.6u 0.0625 147.601u 0.05555556
++ 157.6u 0.05555556 157.601u 0.05 167.6u 0.05 167.601u 0.04545455 177.6u 0.04545455 177.601u 0.04166667
++ 187.6u 0.04166667 187.601u 0.03846154 197.6u 0.03846154 197.601u 0.03571429 207.6u 0.03571429 207.601u 0.03333333
++ 217.6u 0.03333333 217.601u 0.03125)
+bp inps 0 v={vdd/2+v(sig)/2}
+bn inns 0 v={vdd/2-v(sig)/2}
+rinp inps vinp 1k
+rinn inns vinn 1k
+
+* clock, and k counting 0 to 15 after the zero sample at k = 15
+vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
+xbclk clks 0 0 vddb vddb clk sky130_fd_sc_hd__buf_4
+vk0 k0s 0 pulse({vdd} 0 {tcode} 1n 1n {per-1n} {2*per})
+vk1 k1s 0 pulse({vdd} 0 {tcode} 1n 1n {2*per-1n} {4*per})
+vk2 k2s 0 pulse({vdd} 0 {tcode} 1n 1n {4*per-1n} {8*per})
+vk3 k3s 0 pulse({vdd} 0 {tcode} 1n 1n {8*per-1n} {16*per})
+xbk0 k0s 0 0 vddb vddb k0 sky130_fd_sc_hd__buf_2
+xbk1 k1s 0 0 vddb vddb k1 sky130_fd_sc_hd__buf_2
+xbk2 k2s 0 0 vddb vddb k2 sky130_fd_sc_hd__buf_2
+xbk3 k3s 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 trip duragc_chan
+cloadp voutp 0 1p
+cloadn voutn 0 1p
+
+.control
+set num_threads=1
+save v(voutp) v(voutn) v(sig) v(xdut.p2) v(xdut.p1e)
+tran 20n 230.2u
+set wr_singlescale
+set wr_vecnames
+wrdata gain.dat v(voutp) v(voutn) v(sig) v(xdut.p2) v(xdut.p1e)
+.endc
+.end

@@ -1,0 +1,58 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model import measure  # noqa: E402
+
+WARM = 8
+NTONE = 20
+NDC = 4
+GAIN_BEFORE, GAIN_AFTER = 8, 9
+VTH = 0.4
+TOLERANCE_REL, TOLERANCE_ABS = 0.02, 0.016
+DETECTOR_GUARD = 0.010
+TRIP_DELAY = 1e-6
+
+
+def judge(sampled_input, held, expected_gain, trip, vth, vdd):
+    """Counts held samples off their expected value and wrong detector decisions."""
+    expected = expected_gain * sampled_input
+    wrong_value = np.abs(held - expected) > TOLERANCE_REL * np.abs(expected) + TOLERANCE_ABS
+    judged = np.abs(held - vth) > DETECTOR_GUARD
+    wrong_decision = judged & ((trip > vdd / 2) != (held > vth))
+    return int(wrong_value.sum()), int(wrong_decision.sum()), np.abs(held - expected)
+
+
+def main():
+    vdd = measure.environment_vdd()
+    table = measure.read_wrdata(os.path.join(measure.run_folder(), "main.dat"))
+    time = measure.column(table, "time")
+    sampled_at, held_at, held = measure.held_samples(table, vdd)
+    count = NTONE + NDC + 3
+    if held.size < WARM + count:
+        raise measure.MeasureError(f"{held.size} held samples, expected {WARM + count}")
+    sampled_at, held_at, held = sampled_at[WARM:WARM + count], held_at[WARM:WARM + count], held[WARM:WARM + count]
+
+    sampled_input = measure.value_at(time, measure.column(table, "v(sig)"), sampled_at)
+    gains = np.full(count, GAIN_BEFORE, dtype=float)
+    gains[NTONE + NDC + 1:] = GAIN_AFTER
+    trip = measure.value_at(time, measure.column(table, "v(trip)"), held_at + TRIP_DELAY)
+    vth = measure.value_at(time, measure.column(table, "v(vthp)") - measure.column(table, "v(vthn)"), held_at)
+    wrong_values, wrong_decisions, error = judge(sampled_input, held, gains, trip, vth, vdd)
+
+    period = np.median(np.diff(held_at))
+    current = measure.mean_over(time, -measure.column(table, "i(vdd)"), held_at[0], held_at[0] + round((held_at[-1] - held_at[0]) / period) * period)
+    measure.report({
+        "errors": wrong_values + wrong_decisions,
+        "value_errors": wrong_values,
+        "decision_errors": wrong_decisions,
+        "worst_error_mv": 1e3 * error.max(),
+        "trips": int((trip > vdd / 2).sum()),
+        "power_uw": 1e6 * current * vdd,
+    })
+
+
+if __name__ == "__main__":
+    measure.main_guard(main)
