@@ -38,92 +38,92 @@ C {lab_pin.sym} 900 -370 0 0 {name=l402 lab=bn}
 T {matches C3} 920 -420 0 0 0.2 0.2 {}
 
 T {transfer switches, p1} 0 -260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l501 lab=bp}
 C {lab_pin.sym} -20 -150 0 0 {name=l502 lab=p1}
 C {lab_pin.sym} 20 -120 0 0 {name=l503 lab=outp}
 C {lab_pin.sym} 20 -150 0 0 {name=l504 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 150 -150 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 -180 0 0 {name=l601 lab=outp}
 C {lab_pin.sym} 130 -150 0 0 {name=l602 lab=p1b}
 C {lab_pin.sym} 170 -120 0 0 {name=l603 lab=bp}
 C {lab_pin.sym} 170 -150 0 0 {name=l604 lab=vdd}
-T {small gates, ron of a few kohm is ample for 75 fF} 0 -90 0 0 0.2 0.2 {}
+T {low vt, every switch sits near mid-rail, tens of kohm at ss_cold is ample for 200 fF} 0 -90 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -150 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 0 {name=l701 lab=ap}
 C {lab_pin.sym} 280 -150 0 0 {name=l702 lab=p1}
 C {lab_pin.sym} 320 -120 0 0 {name=l703 lab=vcmfb}
 C {lab_pin.sym} 320 -150 0 0 {name=l704 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -150 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -150 0 0 {name=M4 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 470 -180 0 0 {name=l801 lab=vcmfb}
 C {lab_pin.sym} 430 -150 0 0 {name=l802 lab=p1b}
 C {lab_pin.sym} 470 -120 0 0 {name=l803 lab=ap}
 C {lab_pin.sym} 470 -150 0 0 {name=l804 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=M5 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -150 0 0 {name=M5 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 0 {name=l901 lab=bn}
 C {lab_pin.sym} 580 -150 0 0 {name=l902 lab=p1}
 C {lab_pin.sym} 620 -120 0 0 {name=l903 lab=outn}
 C {lab_pin.sym} 620 -150 0 0 {name=l904 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 750 -150 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -150 0 0 {name=M6 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 -180 0 0 {name=l1001 lab=outn}
 C {lab_pin.sym} 730 -150 0 0 {name=l1002 lab=p1b}
 C {lab_pin.sym} 770 -120 0 0 {name=l1003 lab=bn}
 C {lab_pin.sym} 770 -150 0 0 {name=l1004 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 900 -150 0 0 {name=M7 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -150 0 0 {name=M7 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 0 {name=l1101 lab=an}
 C {lab_pin.sym} 880 -150 0 0 {name=l1102 lab=p1}
 C {lab_pin.sym} 920 -120 0 0 {name=l1103 lab=vcmfb}
 C {lab_pin.sym} 920 -150 0 0 {name=l1104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 -150 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 -150 0 0 {name=M8 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1070 -180 0 0 {name=l1201 lab=vcmfb}
 C {lab_pin.sym} 1030 -150 0 0 {name=l1202 lab=p1b}
 C {lab_pin.sym} 1070 -120 0 0 {name=l1203 lab=an}
 C {lab_pin.sym} 1070 -150 0 0 {name=l1204 lab=vdd}
 
 T {refresh switches, p2} 0 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l1301 lab=bp}
 C {lab_pin.sym} -20 100 0 0 {name=l1302 lab=p2}
 C {lab_pin.sym} 20 130 0 0 {name=l1303 lab=vcm}
 C {lab_pin.sym} 20 100 0 0 {name=l1304 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 150 100 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 100 0 0 {name=M10 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 70 0 0 {name=l1401 lab=vcm}
 C {lab_pin.sym} 130 100 0 0 {name=l1402 lab=p2b}
 C {lab_pin.sym} 170 130 0 0 {name=l1403 lab=bp}
 C {lab_pin.sym} 170 100 0 0 {name=l1404 lab=vdd}
 T {same as the transfer switches, so injection cancels in the mean} 0 160 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l1501 lab=ap}
 C {lab_pin.sym} 280 100 0 0 {name=l1502 lab=p2}
 C {lab_pin.sym} 320 130 0 0 {name=l1503 lab=ibn}
 C {lab_pin.sym} 320 100 0 0 {name=l1504 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 450 100 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 100 0 0 {name=M12 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 470 70 0 0 {name=l1601 lab=ibn}
 C {lab_pin.sym} 430 100 0 0 {name=l1602 lab=p2b}
 C {lab_pin.sym} 470 130 0 0 {name=l1603 lab=ap}
 C {lab_pin.sym} 470 100 0 0 {name=l1604 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l1701 lab=bn}
 C {lab_pin.sym} 580 100 0 0 {name=l1702 lab=p2}
 C {lab_pin.sym} 620 130 0 0 {name=l1703 lab=vcm}
 C {lab_pin.sym} 620 100 0 0 {name=l1704 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 750 100 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 100 0 0 {name=M14 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 70 0 0 {name=l1801 lab=vcm}
 C {lab_pin.sym} 730 100 0 0 {name=l1802 lab=p2b}
 C {lab_pin.sym} 770 130 0 0 {name=l1803 lab=bn}
 C {lab_pin.sym} 770 100 0 0 {name=l1804 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M15 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=M15 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l1901 lab=an}
 C {lab_pin.sym} 880 100 0 0 {name=l1902 lab=p2}
 C {lab_pin.sym} 920 130 0 0 {name=l1903 lab=ibn}
 C {lab_pin.sym} 920 100 0 0 {name=l1904 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 100 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 100 0 0 {name=M16 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1070 70 0 0 {name=l2001 lab=ibn}
 C {lab_pin.sym} 1030 100 0 0 {name=l2002 lab=p2b}
 C {lab_pin.sym} 1070 130 0 0 {name=l2003 lab=an}

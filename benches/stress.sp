@@ -1,0 +1,39 @@
+duragc device stress: inputs driven from 0 V to vdd at code 16, every device's VGS, VGD and VDS
+.include $ROOT/netlist/duragc_chan.spice
+
+.param per=10u t0=100n
+
+vdd vdd 0 {vdd}
+vbuf vddb 0 {vdd}
+vcmsrc vcms 0 {vdd/2}
+rvcm vcms vcm 1k
+vthpsrc vthps 0 {vdd/2+0.25}
+vthnsrc vthns 0 {vdd/2-0.25}
+rthp vthps vthp 1k
+rthn vthns vthn 1k
+ibias vdd ibias 10u
+
+* opposite ramps over six periods, then full-swing steps mid sample and mid hold
+vinps inps 0 pwl(0 {vdd/2} 10u {vdd/2} 40u 0 70u {vdd} 72.6u {vdd} 72.601u 0 77.6u 0 77.601u {vdd} 82.6u {vdd} 82.601u 0)
+vinns inns 0 pwl(0 {vdd/2} 10u {vdd/2} 40u {vdd} 70u 0 72.6u 0 72.601u {vdd} 77.6u {vdd} 77.601u 0 82.6u 0 82.601u {vdd})
+rinp inps vinp 1k
+rinn inns vinn 1k
+
+vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
+xbclk clks 0 0 vddb vddb clk sky130_fd_sc_hd__buf_4
+vkone kones 0 {vdd}
+xbk kones 0 0 vddb vddb kone sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk kone kone kone kone trip duragc_chan
+cloadp voutp 0 1p
+cloadn voutn 0 1p
+
+.control
+set num_threads=1
+save all
+tran 50n 90u
+set wr_singlescale
+set wr_vecnames
+wrdata stress.dat all
+.endc
+.end

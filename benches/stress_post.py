@@ -1,0 +1,43 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model import measure, stress  # noqa: E402
+
+TOP = "xdut"
+
+
+def netlist_text(folder):
+    """The run's deck, in which signoff has placed the levels above the cells, and the cells."""
+    text = ""
+    for name in ("cells.spice", "run.sp"):
+        path = os.path.join(folder, name)
+        if not os.path.isfile(path):
+            raise measure.MeasureError(f"{path}: no such file")
+        text += open(path).read() + "\n"
+    return text
+
+
+def main():
+    folder = measure.run_folder()
+    vdd = measure.environment_vdd()
+    text = netlist_text(folder)
+    top = [line for line in stress.logical_lines(text) if line.split()[0] == TOP]
+    if len(top) != 1:
+        raise measure.MeasureError(f"expected one {TOP} line in the deck")
+    _, nodes, cell = stress.instance_parts(top[0])
+    devices = stress.flatten(stress.parse_subckts(text), TOP, nodes, cell)
+    voltages = measure.read_wrdata(os.path.join(folder, "stress.dat"))
+    results = stress.worst_stress(devices, voltages)
+    path, vgs, vgd, vds = max(results, key=lambda row: max(row[1:]))
+    worst = max(vgs, vgd, vds)
+    print(f"worst device: {path} vgs {vgs:.3f} vgd {vgd:.3f} vds {vds:.3f}", file=sys.stderr)
+    measure.report({
+        "devices": len(results),
+        "worst_v": worst,
+        "over_pct": 100 * (worst / vdd - 1),
+    })
+
+
+if __name__ == "__main__":
+    measure.main_guard(main)
