@@ -45,12 +45,11 @@ rchg charge 0 1g noisy=0
 set num_threads=1
 let vsup = @vdd[dc]
 
+* after a noise run the integrated-noise plot is the current one
 noise v(charge) vsrc dec 20 10 1g
-setplot noise2
 let p1_uv = 1e6*onoise_total
 echo "p1_uv = $&p1_uv"
 set p1_value = $&p1_uv
-setplot noise1
 
 alter @vp1[dc] = 0
 alter @vp1b[dc] = vsup
@@ -59,9 +58,7 @@ alter @vp1eb[dc] = vsup
 alter @vp2[dc] = vsup
 alter @vp2b[dc] = 0
 noise v(voutp,voutn) vsrc dec 20 10 1g
-setplot noise2
 let p2_uv = 1e6*onoise_total/16
-
 let vin_uv = sqrt($p1_value^2 + p2_uv^2)
 echo "p2_uv = $&p2_uv"
 echo "vin_uv = $&vin_uv"
