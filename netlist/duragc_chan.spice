@@ -21,6 +21,6 @@ xcmfb vdd vss voutp voutn vcm vcmfb ibn p1 p1b p2 p2b duragc_cmfb
 xbias vdd vss ibias ibn ibcas duragc_bias
 
 * level detector
-xcmp vdd vss voutp voutn vthp vthn strobe trip tripb duragc_cmp
+xcmp vdd vss voutp voutn vthp vthn strobe p2 p2b trip tripb duragc_cmp
 
 .ends duragc_chan

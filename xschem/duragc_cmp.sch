@@ -19,8 +19,10 @@ C {ipin.sym} -600 -310 0 0 {name=p4 lab=inn}
 C {ipin.sym} -600 -280 0 0 {name=p5 lab=refp}
 C {ipin.sym} -600 -250 0 0 {name=p6 lab=refn}
 C {ipin.sym} -600 -220 0 0 {name=p7 lab=strobe}
-C {opin.sym} -600 -190 0 0 {name=p8 lab=trip}
-C {opin.sym} -600 -160 0 0 {name=p9 lab=tripb}
+C {ipin.sym} -600 -190 0 0 {name=p10 lab=p2}
+C {ipin.sym} -600 -160 0 0 {name=p11 lab=p2b}
+C {opin.sym} -600 -130 0 0 {name=p8 lab=trip}
+C {opin.sym} -600 -100 0 0 {name=p9 lab=tripb}
 C {sky130_stdcells/inv_4.sym} -400 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -440 0 0 0 {name=l1 lab=strobe}
 C {lab_pin.sym} -360 0 0 1 {name=l2 lab=strobe_n}
@@ -53,7 +55,7 @@ C {lab_pin.sym} 420 250 0 1 {name=l16 lab=vss}
 T {tail switch, wide so tail tracks ns} 440 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l17 lab=p}
-C {lab_pin.sym} 80 100 0 0 {name=l18 lab=inp}
+C {lab_pin.sym} 80 100 0 0 {name=l18 lab=hp}
 C {lab_pin.sym} 120 130 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 120 100 0 1 {name=l20 lab=vss}
 T {lvt minimum width,
@@ -67,7 +69,7 @@ T {low side at trip, 1.43x wider
 to match the high side gm} 210 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M3 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l25 lab=q}
-C {lab_pin.sym} 480 100 0 0 {name=l26 lab=inn}
+C {lab_pin.sym} 480 100 0 0 {name=l26 lab=hn}
 C {lab_pin.sym} 520 130 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 520 100 0 1 {name=l28 lab=vss}
 T {low side at trip, 1.43x wider
@@ -178,3 +180,44 @@ C {lab_pin.sym} 800 530 0 0 {name=l92 lab=vss}
 C {capa.sym} 900 500 0 0 {name=C14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 900 470 0 0 {name=l93 lab=tripb}
 C {lab_pin.sym} 900 530 0 0 {name=l94 lab=vss}
+
+T {input track and hold. the opamp runs open loop once p2 ends, and switch charge on its
+floating summing nodes moves the output by tens of mv, so the comparator decides on
+the output stored at the end of p2} -1400 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1400 -400 0 0 {name=M21 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1380 -430 0 0 {name=l2101 lab=inp}
+C {lab_pin.sym} -1420 -400 0 0 {name=l2102 lab=p2}
+C {lab_pin.sym} -1380 -370 0 0 {name=l2103 lab=hp}
+C {lab_pin.sym} -1380 -400 0 0 {name=l2104 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1250 -400 0 0 {name=M22 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1230 -430 0 0 {name=l2201 lab=hp}
+C {lab_pin.sym} -1270 -400 0 0 {name=l2202 lab=p2b}
+C {lab_pin.sym} -1230 -370 0 0 {name=l2203 lab=inp}
+C {lab_pin.sym} -1230 -400 0 0 {name=l2204 lab=vdd}
+T {track gate, low vt for the mid-rail output, small for little injection} -1400 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1100 -400 0 0 {name=M23 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1080 -430 0 0 {name=l2301 lab=inn}
+C {lab_pin.sym} -1120 -400 0 0 {name=l2302 lab=p2}
+C {lab_pin.sym} -1080 -370 0 0 {name=l2303 lab=hn}
+C {lab_pin.sym} -1080 -400 0 0 {name=l2304 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -950 -400 0 0 {name=M24 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -930 -430 0 0 {name=l2401 lab=hn}
+C {lab_pin.sym} -970 -400 0 0 {name=l2402 lab=p2b}
+C {lab_pin.sym} -930 -370 0 0 {name=l2403 lab=inn}
+C {lab_pin.sym} -930 -400 0 0 {name=l2404 lab=vdd}
+T {matches M21, M22} -1100 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 -250 0 0 {name=C21 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1400 -280 0 0 {name=l2501 lab=hp}
+C {lab_pin.sym} -1400 -220 0 0 {name=l2502 lab=vss}
+T {hold cap 200 fF, kickback and injection stay near 1 mv} -1380 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -250 0 0 {name=C22 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1100 -280 0 0 {name=l2601 lab=hn}
+C {lab_pin.sym} -1100 -220 0 0 {name=l2602 lab=vss}
+T {matches C21} -1080 -270 0 0 0.2 0.2 {}
+C {capa.sym} -1400 -120 0 0 {name=C23 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -150 0 0 {name=l2701 lab=hp}
+C {lab_pin.sym} -1400 -90 0 0 {name=l2702 lab=vss}
+C {capa.sym} -1300 -120 0 0 {name=C24 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1300 -150 0 0 {name=l2801 lab=hn}
+C {lab_pin.sym} -1300 -90 0 0 {name=l2802 lab=vss}
+T {wire loads} -1400 -60 0 0 0.2 0.2 {}
