@@ -15,17 +15,23 @@ In the sampling phase p1 the opamp is in unity gain with each output on the summ
 
 ## Results
 
-Figures of the first cut, from the schematic netlists (xschem leaf cells with estimated wire loads) at the typical corner (tt, 1.8 V, 27 C). The limits are the specification's. The three corners and the mismatch runs are in the sign-off report, and figures not yet met stand in [signoff/pending](signoff/pending).
+Figures of the first cut from the whole `signoff run` on the schematic netlists (xschem leaf cells with estimated wire loads), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The mismatch rows are 30 fixed-seed samples at tt. The limits are the specification's, and every row not yet met or not yet built stands in [signoff/pending](signoff/pending).
 
-| Figure | Limit | tt | Bench, netlist |
-|---|---|---|---|
-| Main function, held or detector errors at code 8 | 0 | 0 | main, schematic |
-| Power | 500 uW | 192 uW | main, schematic |
-| Gain error, worst code | 2 % | see below | gain, schematic |
-| Settling error, 1 V step at code 16 | 1 mV | 0.005 mV | settle, schematic |
-| Samples from the supply ramp to a valid output | 10 | 2 | startup, schematic |
-| Phase margin, worst of the p1, p2 and CMFB loops | 60 deg | 83 deg | stab, schematic |
-| Input-referred noise, code 16 (estimate) | 120 uV | 62 uV | noise, schematic |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Held or detector errors at code 8 | 0 | 0 | 0 | 0 | main |
+| Power | 500 uW | 192 uW | 163 uW | 222 uW | main |
+| Gain error, worst of 16 codes | 2 % | 0.15 % | 0.15 % | 0.16 % | gain |
+| Settling error, 1 V step at code 16 | 1 mV | 0.004 mV | 0.008 mV | 0.30 mV | settle |
+| SFDR, 1 Vpp at code 1 | 66 dB (stretch 72) | 91.3 dB | 87.6 dB | 93.8 dB | sfdr |
+| Input-referred noise at code 16 (estimate) | 120 uV | 74.8 uV | 57.7 uV | 92.6 uV | noise |
+| Phase margin, worst loop | 60 deg | 84.7 deg | 71.2 deg | 85.2 deg | stab |
+| Samples from the supply ramp to a valid output | 10 | 2 | 2 | 2 | startup |
+| Offset, mean plus and minus 3 sigma | 2 mV (stretch 1) | -0.115 to 0.113 mV | | | gain, 30 samples |
+| Gain ratio sigma, worst code (code 1) | 0.3 % | 0.116 % | | | gain, 30 samples |
+| Largest VGS, VGD or VDS above vdd | 5 % (own row) | | | 25 % (missed) | stress |
+
+At ff_hot the samples held for 50 us are 0.30 mV smaller than the normal ones in both polarities, so that settling figure measures droop during the long reference hold rather than settling. The cause of the droop has not been looked into yet. The stress row is missed because the comparator's boosted tail goes 0.5 V below vss during the strobe (doc/failures/comparator-common-mode.rst). The Python model, the gain-code controller and the drawn array are not built yet.
 
 ## Commands
 
