@@ -1,6 +1,6 @@
 Clock generator too costly to simulate
 ======================================
 
-The first duragc_clkgen took every edge from a chain of 74 clkdlybuf4s50 cells. It met its timing at all corners, but with about 600 transistors switching through 74 sequential edges it cost 13 s of CPU per 10 us period on its own, which would have made the 70-period SFDR record take over 20 minutes a corner.
+The first duragc_clkgen took every edge from a chain of 74 clkdlybuf4s50 cells. It met its timing at all corners, but with about 600 transistors switching through 74 sequential edges it cost 13 s of CPU per 10 us period in a scratch run of the cell alone at tt, which would have made the 70-period SFDR record take over 20 minutes a corner.
 
-Fix: three delay stages, each an inv_1 into a 2 pF MIM capacitor followed by a restoring inv_1, and the phases as gates of clk and the three taps. The cell has 17 kit cells, and 3 periods cost 3.3 s of CPU with the model load.
+Fix: three delay stages, each an inv_1 into a 2 pF MIM capacitor followed by a restoring inv_1, and the phases as gates of clk and the three taps. The cell has 17 kit cells, and in the same kind of scratch run 3 periods cost 3.3 s of CPU with the model load, with every gap met at tt, ss_cold and ff_hot.
