@@ -5,9 +5,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import measure  # noqa: E402
+from main_post import TOLERANCE_ABS, TOLERANCE_REL  # noqa: E402
 
 GAIN = 8
-TOLERANCE_REL, TOLERANCE_ABS = 0.02, 0.016
 
 
 def first_valid(held, expected):
