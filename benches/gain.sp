@@ -1,8 +1,8 @@
 duragc gain: zero sample at code 16, then 0.5 V differential output at every code
 .include $ROOT/netlist/duragc_chan.spice
 
-.param per=10u t0=100n warm=6
-.param tcode={t0+(warm+1)*per-per/4}
+.param per=10u t0=100n warm=2
+.param tcode={t0+(warm+1)*per-per/4} tend={tcode+16.25*per+0.1u}
 
 vdd vdd 0 {vdd}
 vbuf vddb 0 {vdd}
@@ -15,12 +15,15 @@ rthn vthns vthn 1k
 ibias vdd ibias 10u
 
 * source for code N is 0.5/N, changed in mid hold before its sample
-vsig sig 0 pwl(0 0 67.6u 0 67.601u 0.5 77.6u 0.5 77.601u 0.25 87.6u 0.25 87.601u 0.1666667
-+ 97.6u 0.1666667 97.601u 0.125 107.6u 0.125 107.601u 0.1 117.6u 0.1 117.601u 0.08333333
-+ 127.6u 0.08333333 127.601u 0.07142857 137.6u 0.07142857 137.601u 0.0625 147.6u 0.0625 147.601u 0.05555556
-+ 157.6u 0.05555556 157.601u 0.05 167.6u 0.05 167.601u 0.04545455 177.6u 0.04545455 177.601u 0.04166667
-+ 187.6u 0.04166667 187.601u 0.03846154 197.6u 0.03846154 197.601u 0.03571429 207.6u 0.03571429 207.601u 0.03333333
-+ 217.6u 0.03333333 217.601u 0.03125)
+vsig sig 0 pwl(0 0 {tcode} 0 {tcode+0*per+1n} 0.5 {tcode+1*per} 0.5 {tcode+1*per+1n} 0.25 {tcode+2*per} 0.25
++ {tcode+2*per+1n} 0.1666667 {tcode+3*per} 0.1666667 {tcode+3*per+1n} 0.125 {tcode+4*per} 0.125
++ {tcode+4*per+1n} 0.1 {tcode+5*per} 0.1 {tcode+5*per+1n} 0.08333333 {tcode+6*per} 0.08333333
++ {tcode+6*per+1n} 0.07142857 {tcode+7*per} 0.07142857 {tcode+7*per+1n} 0.0625 {tcode+8*per} 0.0625
++ {tcode+8*per+1n} 0.05555556 {tcode+9*per} 0.05555556 {tcode+9*per+1n} 0.05 {tcode+10*per} 0.05
++ {tcode+10*per+1n} 0.04545455 {tcode+11*per} 0.04545455 {tcode+11*per+1n} 0.04166667
++ {tcode+12*per} 0.04166667 {tcode+12*per+1n} 0.03846154 {tcode+13*per} 0.03846154
++ {tcode+13*per+1n} 0.03571429 {tcode+14*per} 0.03571429 {tcode+14*per+1n} 0.03333333
++ {tcode+15*per} 0.03333333 {tcode+15*per+1n} 0.03125)
 bp inps 0 v={vdd/2+v(sig)/2}
 bn inns 0 v={vdd/2-v(sig)/2}
 rinp inps vinp 1k
@@ -42,10 +45,12 @@ xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 trip duragc
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
+.tran 50n {tend} 0 250n
+
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(sig) v(xdut.p2) v(xdut.p1e)
-tran 50n 230.2u
+run
 set wr_singlescale
 set wr_vecnames
 wrdata gain.dat v(voutp) v(voutn) v(sig) v(xdut.p2) v(xdut.p1e)

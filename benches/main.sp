@@ -46,7 +46,7 @@ cloadn voutn 0 1p
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(sig) v(trip) v(xdut.p2) v(xdut.p1e) i(vdd) v(vthp) v(vthn)
-tran 50n 360.1u
+tran 50n 360.1u 0 250n
 set wr_singlescale
 set wr_vecnames
 wrdata main.dat v(voutp) v(voutn) v(sig) v(trip) v(xdut.p2) v(xdut.p1e) i(vdd) v(vthp) v(vthn)

@@ -38,7 +38,7 @@ cloadn voutn 0 1p
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(sig) v(xdut.p2) v(xdut.p1e)
-tran 50n 191u
+tran 50n 191u 0 250n
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(voutp) v(voutn) v(sig) v(xdut.p2) v(xdut.p1e)

@@ -31,7 +31,7 @@ cloadn voutn 0 1p
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(sig) v(xdut.p2) v(xdut.p1e)
-tran 50n 150.2u uic
+tran 50n 150.2u 0 250n uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(voutp) v(voutn) v(sig) v(xdut.p2) v(xdut.p1e)

@@ -31,7 +31,7 @@ cloadn voutn 0 1p
 .control
 set num_threads=1
 save all
-tran 50n 90u
+tran 50n 90u 0 250n
 set wr_singlescale
 set wr_vecnames
 wrdata stress.dat all
