@@ -226,41 +226,3 @@ C {lab_pin.sym} 2180 -400 0 0 {name=l532 lab=sel[15:1]}
 C {lab_pin.sym} 2220 -370 0 0 {name=l533 lab=selb[15:1]}
 C {lab_pin.sym} 2220 -400 0 0 {name=l534 lab=vdd}
 T {minimum inverters for the select complements, static} 2000 -340 0 0 0.2 0.2 {}
-
-T {wire loads} 2000 -200 0 0 0.3 0.3 {}
-C {capa.sym} 2000 -100 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 -130 0 0 {name=lw11 lab=sump}
-C {lab_pin.sym} 2000 -70 0 0 {name=lw12 lab=vss}
-C {capa.sym} 2100 -100 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 -130 0 0 {name=lw21 lab=sumn}
-C {lab_pin.sym} 2100 -70 0 0 {name=lw22 lab=vss}
-C {capa.sym} 2200 -100 0 0 {name=CW3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 -130 0 0 {name=lw31 lab=busp}
-C {lab_pin.sym} 2200 -70 0 0 {name=lw32 lab=vss}
-C {capa.sym} 2300 -100 0 0 {name=CW4 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 -130 0 0 {name=lw41 lab=busn}
-C {lab_pin.sym} 2300 -70 0 0 {name=lw42 lab=vss}
-C {capa.sym} 2400 -100 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 -130 0 0 {name=lw51 lab=vcm}
-C {lab_pin.sym} 2400 -70 0 0 {name=lw52 lab=vss}
-C {capa.sym} 2500 -100 0 0 {name=CW6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2500 -130 0 0 {name=lw61 lab=outp}
-C {lab_pin.sym} 2500 -70 0 0 {name=lw62 lab=vss}
-C {capa.sym} 2600 -100 0 0 {name=CW7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 -130 0 0 {name=lw71 lab=outn}
-C {lab_pin.sym} 2600 -70 0 0 {name=lw72 lab=vss}
-C {capa.sym} 2000 50 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 20 0 0 {name=lw81 lab=fbp}
-C {lab_pin.sym} 2000 80 0 0 {name=lw82 lab=vss}
-C {capa.sym} 2100 50 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 20 0 0 {name=lw91 lab=fbn}
-C {lab_pin.sym} 2100 80 0 0 {name=lw92 lab=vss}
-C {capa.sym} 2200 50 0 0 {name=CWP[15:0] m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 20 0 0 {name=lw101 lab=bp[15:0]}
-C {lab_pin.sym} 2200 80 0 0 {name=lw102 lab=vss}
-C {capa.sym} 2300 50 0 0 {name=CWN[15:0] m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 20 0 0 {name=lw111 lab=bn[15:0]}
-C {lab_pin.sym} 2300 80 0 0 {name=lw112 lab=vss}
-C {capa.sym} 2400 50 0 0 {name=CWS[15:1] m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 20 0 0 {name=lw121 lab=selb[15:1]}
-C {lab_pin.sym} 2400 80 0 0 {name=lw122 lab=vss}
