@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: netlists sim check test signoff pending sfdr-reltol clean
+.PHONY: netlists layout picture sim check test signoff pending sfdr-reltol clean
 
 netlists: $(NETLISTS)
 
@@ -12,6 +12,19 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit line"; rm -f $@; exit 1; }
+
+layout: build/layout/duragc_array.gds
+
+build/layout/duragc_array.gds: layout/duragc_array.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null > build/layout/magic.log
+	@test -s $@ || { echo "$@: not written, see build/layout/magic.log"; exit 1; }
+
+picture: doc/duragc_array.png
+
+doc/duragc_array.png: build/layout/duragc_array.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
 
 sim: netlists
 	signoff sim signoff/duragc.toml main --corner tt
@@ -27,7 +40,7 @@ pending:
 	@cat signoff/pending
 
 # the pending list is printed whatever the verdict, and the verdict's status is kept
-check: netlists test
+check: netlists layout test
 	@status=0; signoff run signoff/duragc.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

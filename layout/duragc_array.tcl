@@ -3,12 +3,16 @@
 
 cellname rename (UNNAMED) duragc_array
 load duragc_array
+units internal
 snap internal
 drc off
 
+# coordinates in um, on the 5 nm internal grid
+proc grid {value} { return [expr {round($value * 200.0)}] }
+
 proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -33,12 +37,12 @@ proc tap {kind x1 x2 y} {
 
 proc label_at {name layer x y} {
     pad $layer $x $y 0.3 0.3
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $name c $layer
 }
 
 proc device {type params} {
-    box 0 0 0 0
+    box values 0 0 0 0
     magic::gencell sky130::$type probe {*}$params
     set cell [instance list celldef probe]
     select cell probe
@@ -48,7 +52,7 @@ proc device {type params} {
 }
 
 proc place {cell name x y} {
-    box 0 0 0 0
+    box values 0 0 0 0
     getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
     identify $name
     select clear
@@ -92,6 +96,7 @@ set band_right 122.2
 
 # array grid: interior rows and columns 0 to 5, dummy ring at -1 and 6
 set PX 13.0
+set trim 10.0
 set PY 14.0
 proc colx {c} { return [expr {27.5 + 13.0 * $c}] }
 proc rowy {r} { return [expr {52.2 + 14.0 * $r}] }
@@ -224,8 +229,8 @@ foreach s $straps {
             }
         }
         sump - sumn {
-            vline m2 $x [expr {$YP - 0.66}] $top_y 0.2
-            stack24 $x $top_y
+            vline m2 $x [expr {$YP - 0.66}] 2.3 0.2
+            stack24 $x 2.3
         }
         default {
             vline m2 $x [expr {$YP - 0.66}] $top_y 0.2
@@ -308,8 +313,8 @@ for {set g 0} {$g <= 6} {incr g} {
         hline m4 [expr {[colx -1] - 3.0}] 117.5 [gapy $g] 1.0
     }
 }
-vline m4 3.0 $top_y [expr {[gapy 6] + 0.5}] 1.0
-vline m4 117.0 $top_y [expr {[gapy 5] + 0.5}] 1.0
+vline m4 3.0 2.3 [expr {[gapy 6] + 0.5}] 1.0
+vline m4 117.0 2.3 [expr {[gapy 5] + 0.5}] 1.0
 label_at sump m4 3.0 20.0
 label_at sumn m4 117.0 20.0
 
@@ -338,6 +343,15 @@ foreach net [concat fbp fbn [lsort -dictionary [dict keys $where bp*]] [lsort -d
     via3 $rise $ty
     vline m4 $rise $top_y $ty 0.4
     incr track
+}
+
+# cross-coupling trim: each feedback plate reaches under the other side's summing strip
+foreach {net sign} {fbp 1 fbn -1} {
+    lassign [dict get $where $net] r c
+    set x [colx $c]
+    set edge [expr {[rowy $r] + $sign * 5.0}]
+    set reach [expr {[rowy $r] + $sign * 7.6}]
+    rect m3 [expr {$x - 5.0}] $edge [expr {$x - 5.0 + $trim}] $reach
 }
 
 select top cell
