@@ -97,6 +97,7 @@ set band_right 122.2
 # array grid: interior rows and columns 0 to 5, dummy ring at -1 and 6
 set PX 13.0
 set trim 10.0
+set balance 43.0
 set PY 14.0
 proc colx {c} { return [expr {27.5 + 13.0 * $c}] }
 proc rowy {r} { return [expr {52.2 + 14.0 * $r}] }
@@ -314,7 +315,11 @@ for {set g 0} {$g <= 6} {incr g} {
     }
 }
 vline m4 3.0 2.3 [expr {[gapy 6] + 0.5}] 1.0
-vline m4 117.0 2.3 [expr {[gapy 5] + 0.5}] 1.0
+vline m4 117.0 2.3 [expr {[rowy 6] + 9.125}] 1.0
+
+# sumn has one strip fewer than sump, so it gets a plate over the ring's vss to even out the two nodes' ground capacitance
+rect m3 [expr {[colx -1] - 5.855}] [expr {[rowy 6] + 5.0}] [expr {[colx 6] + 5.855}] [expr {[rowy 6] + 9.625}]
+rect m4 [expr {117.5 - $balance}] [expr {[rowy 6] + 5.625}] 117.5 [expr {[rowy 6] + 9.125}]
 label_at sump m4 3.0 20.0
 label_at sumn m4 117.0 20.0
 
