@@ -20,7 +20,7 @@ Row   Col 0 Col 1 Col 2 Col 3 Col 4 Col 5
 0     p15   n11   p7    n7    p11   n15
 ===== ===== ===== ===== ===== ===== =====
 
-Top plates stay on metal 4. A strip 1 um wide runs along each of the seven gaps between rows, sump in the even gaps (counted from the bottom ring) and sumn in the odd ones, and each unit drops a 2 um stub from its top plate into the strip of its side. Every unit's bottom plate therefore has one sump strip along one edge and one sumn strip along the other, and these couplings cancel in differential operation. The sump strips end at a metal 4 spine left of the array and the sumn strips at one on the right, and nothing but bottom plates and dummies lies next to them.
+Top plates stay on metal 4. A strip 1 um wide runs along each of the seven gaps between rows, sump in the even gaps (counted from the bottom ring) and sumn in the odd ones, and each unit drops a 2 um stub from its top plate into the strip of its side. Every unit's bottom plate therefore has one sump strip along one edge and one sumn strip along the other, and these couplings cancel in differential operation. The sump strips end at a metal 4 spine left of the array and the sumn strips at one on the right, and nothing but bottom plates and dummies lies next to them. Because sump has four strips and sumn three, the sumn spine continues above the array to a 43 um metal 4 plate over the dummy ring's metal 3, which gives both summing nodes 61.0 fF to vss. The bus common mode steps by about 0.2 V into the hold phase, so the two nodes' ground capacitance must match (doc/failures/array-summing-ground.rst).
 
 Each bottom plate goes down through a via 2 in its contact margin to its own metal 2 drop, which runs under the plates of the same column to a channel of 34 metal 3 tracks below the array, one per net. A metal 4 rise takes each track down to the switch band. The band is one row of transmission gates (low-VT nfet above, pfet below), each between two metal 2 straps, in this order from the left:
 
@@ -44,8 +44,8 @@ The array bench (``benches/array.sp``, run by ``signoff run signoff/duragc_array
 Figure                                    Limit     tt        ss_cold   ff_hot
 ======================================== ========= ========= ========= =========
 Ratio error, worst code and side          0.3 %     0.041 %   0.036 %   0.046 %
-p against n, worst code                   0.1 %     0.036 %   0.032 %   0.037 %
-Feedback unit, p side                               208.95 fF 236.21 fF 183.59 fF
+p against n, worst code                   0.1 %     0.035 %   0.032 %   0.037 %
+Feedback unit, p side                               208.96 fF 236.21 fF 183.59 fF
 ======================================== ========= ========= ========= =========
 
-The figures are from the array bench on the extracted layout (Magic, capacitance only). The area is 19,039 um2 (duragc_array.area_um2), and the extraction holds 1,409 fF of wiring capacitance (duragc_array.wiring_fF), most of it the top plates' metal 4 over the plate margins (about 9.5 fF a unit) and the summing nodes to vss (61 fF on sump, 41 fF on sumn, which has one strip fewer).
+The figures are from the array bench on the extracted layout (Magic, capacitance only). The area is 19,602 um2 (duragc_array.area_um2), and the extraction holds 1,429 fF of wiring capacitance (duragc_array.wiring_fF). Most of it is the top plates' metal 4 over the plate margins (about 9.5 fF a unit, the same for every unit and for the feedback units) and the summing nodes to vss.
