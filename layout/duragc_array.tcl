@@ -1,4 +1,4 @@
-# writes build/layout/duragc_array.gds; run from the project root:
+# run from the project root, writes build/layout/duragc_array.gds
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/duragc_array.tcl
 
 cellname rename (UNNAMED) duragc_array
@@ -75,7 +75,7 @@ set pfet_top(B) 0.32
 set invp_top 0.6
 set invn_top 0.055
 
-# band rows: transmission-gate pfets end at y 0, nfets start at y 1.3
+# band rows, gate pfets ending at y 0 and nfets starting at y 1.3
 set YP 0.0
 set YN 1.3
 set ptap_top 3.0
@@ -94,16 +94,16 @@ set rail_of {busp 0 busn 1 vcm 2 outp 3 outn 3 fbp 4 fbn 4}
 set band_left -2.2
 set band_right 122.2
 
-# array grid: interior rows and columns 0 to 5, dummy ring at -1 and 6
+# array grid, interior rows and columns 0 to 5 with the dummy ring at -1 and 6
 set PX 13.0
+set PY 14.0
 set trim 10.0
 set balance 43.0
-set PY 14.0
-proc colx {c} { return [expr {27.5 + 13.0 * $c}] }
-proc rowy {r} { return [expr {52.2 + 14.0 * $r}] }
+proc colx {c} { return [expr {27.5 + $::PX * $c}] }
+proc rowy {r} { return [expr {52.2 + $::PY * $r}] }
 proc gapy {g} { return [expr {[rowy $g] - 7.0}] }
 
-# strap list: x, net; transmission gates sit between neighbouring straps
+# straps by x and net, with a transmission gate between neighbours
 set straps {}
 set gates {}
 proc strap {x net} { lappend ::straps [list $x $net] }
@@ -223,6 +223,7 @@ foreach s $straps {
             set y [rail_y [dict get $rail_of $net]]
             vline m2 $x [expr {$YP - 0.66}] [expr {$y + 0.19}] 0.2
             via2 $x $y
+            # only the inner strap of each pair rises to the channel
             if {$x == 6 || $x == 114} {
                 vline m2 $x $y $top_y 0.2
                 stack24 $x $top_y
@@ -255,7 +256,7 @@ label_at outn m3 117.0 [rail_y 3]
 label_at vdd m1 30.0 [expr {$ntap_y + 0.135}]
 label_at vss m1 30.0 [expr {$ptap_top + 0.135}]
 
-# floorplan: p units and their mirrored n twins, pairs of codes in quads about the centre
+# p units and their mirrored n twins, code pairs in quads about the centre
 set where [dict create fbp {2 2} bp0 {3 3} fbn {2 3} bn0 {3 2}]
 set unit 1
 foreach quad {{1 2} {2 1} {1 1} {0 2} {2 0} {0 1} {1 0} {0 0}} {
@@ -317,13 +318,13 @@ for {set g 0} {$g <= 6} {incr g} {
 vline m4 3.0 2.3 [expr {[gapy 6] + 0.5}] 1.0
 vline m4 117.0 2.3 [expr {[rowy 6] + 9.125}] 1.0
 
-# sumn has one strip fewer than sump, so it gets a plate over the ring's vss to even out the two nodes' ground capacitance
+# sumn has one strip fewer than sump. This plate over the ring's vss gives both nodes the same capacitance to vss.
 rect m3 [expr {[colx -1] - 5.855}] [expr {[rowy 6] + 5.0}] [expr {[colx 6] + 5.855}] [expr {[rowy 6] + 9.625}]
 rect m4 [expr {117.5 - $balance}] [expr {[rowy 6] + 5.625}] 117.5 [expr {[rowy 6] + 9.125}]
 label_at sump m4 3.0 20.0
 label_at sumn m4 117.0 20.0
 
-# each unit: top plate stub to its strip, bottom plate down to its own channel track
+# top plate stubs to the strips, bottom plates down to their own channel tracks
 set track 0
 foreach net [concat fbp fbn [lsort -dictionary [dict keys $where bp*]] [lsort -dictionary [dict keys $where bn*]]] {
     lassign [dict get $where $net] r c
@@ -350,7 +351,8 @@ foreach net [concat fbp fbn [lsort -dictionary [dict keys $where bp*]] [lsort -d
     incr track
 }
 
-# cross-coupling trim: each feedback plate reaches under the other side's summing strip
+# Each feedback plate reaches under the other side's summing strip. In differential operation this cancels
+# the coupling of the autozero gates, whose source and drain strips lie side by side.
 foreach {net sign} {fbp 1 fbn -1} {
     lassign [dict get $where $net] r c
     set x [colx $c]
