@@ -21,6 +21,9 @@ build/layout/duragc_array.gds: layout/duragc_array.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null > build/layout/magic.log
 	@test -s $@ || { echo "$@: not written, see build/layout/magic.log"; exit 1; }
 
+# the picture needs Python with the klayout module
+PYTHON_EXE ?= python3
+
 picture: doc/duragc_array.png
 
 doc/duragc_array.png: build/layout/duragc_array.gds layout/render.py
