@@ -44,7 +44,8 @@ pending:
 
 # the pending list is printed whatever the verdict, and the verdict's status is kept
 check: netlists layout test
-	@status=0; signoff run signoff/duragc.toml || status=$$?; \
+	@status=0; signoff run signoff/duragc_array.toml || status=$$?; \
+	signoff run signoff/duragc.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the sfdr record at tighter tolerances, outside CI; the two figures must agree within 1 dB
