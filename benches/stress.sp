@@ -7,15 +7,18 @@ vdd vdd 0 {vdd}
 vbuf vddb 0 {vdd}
 vcmsrc vcms 0 {vdd/2}
 rvcm vcms vcm 1k
-vthpsrc vthps 0 {vdd/2+0.25}
-vthnsrc vthns 0 {vdd/2-0.25}
+* threshold 0.5 V, then 0.8 V from the start of the seventh sample
+vthpsrc vthps 0 pwl(0 {vdd/2+0.25} 60.1u {vdd/2+0.25} 60.101u {vdd/2+0.4})
+vthnsrc vthns 0 pwl(0 {vdd/2-0.25} 60.1u {vdd/2-0.25} 60.101u {vdd/2-0.4})
 rthp vthps vthp 1k
 rthn vthns vthn 1k
 ibias vdd ibias 10u
 
-* opposite ramps over six periods, then full-swing steps mid sample and mid hold
-vinps inps 0 pwl(0 {vdd/2} 10u {vdd/2} 40u 0 70u {vdd} 72.6u {vdd} 72.601u 0 77.6u 0 77.601u {vdd} 82.6u {vdd} 82.601u 0)
-vinns inns 0 pwl(0 {vdd/2} 10u {vdd/2} 40u {vdd} 70u 0 72.6u 0 72.601u {vdd} 77.6u {vdd} 77.601u 0 82.6u 0 82.601u {vdd})
+* opposite ramps over two periods each way, then full-swing steps in both directions mid sample and mid hold
+vinps inps 0 pwl(0 {vdd/2} 10u {vdd/2} 30u 0 50u {vdd} 52.6u {vdd} 52.601u 0 57.6u 0 57.601u {vdd}
++ 62.6u {vdd} 62.601u 0 67.6u 0 67.601u {vdd} 77.6u {vdd} 77.601u 0 82.6u 0 82.601u {vdd} 87.6u {vdd} 87.601u 0)
+vinns inns 0 pwl(0 {vdd/2} 10u {vdd/2} 30u {vdd} 50u 0 52.6u 0 52.601u {vdd} 57.6u {vdd} 57.601u 0
++ 62.6u 0 62.601u {vdd} 67.6u {vdd} 67.601u 0 77.6u 0 77.601u {vdd} 82.6u {vdd} 82.601u 0 87.6u 0 87.601u {vdd})
 rinp inps vinp 1k
 rinn inns vinn 1k
 

@@ -5,6 +5,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from model import measure, stress  # noqa: E402
 
 TOP = "xdut"
+LIMIT = 1.05
 
 
 def netlist_text(folder):
@@ -29,11 +30,16 @@ def main():
     devices = stress.flatten(stress.parse_subckts(text), TOP, nodes, cell)
     voltages = measure.read_wrdata(os.path.join(folder, "stress.dat"))
     results = stress.worst_stress(devices, voltages)
-    path, vgs, vgd, vds = max(results, key=lambda row: max(row[1:]))
-    worst = max(vgs, vgd, vds)
-    print(f"worst device: {path} vgs {vgs:.3f} vgd {vgd:.3f} vds {vds:.3f}", file=sys.stderr)
+    if not results:
+        raise measure.MeasureError(f"no MOS devices under {TOP}")
+    limit = LIMIT * vdd
+    over = stress.over_limit(results, limit)
+    for path, vgs, vgd, vds in over:
+        print(f"over {limit:.3f} V: {path} vgs {vgs:.3f} vgd {vgd:.3f} vds {vds:.3f}", file=sys.stderr)
+    worst = max(max(row[1:]) for row in results)
     measure.report({
         "devices": len(results),
+        "devices_over": len(over),
         "worst_v": worst,
         "over_pct": 100 * (worst / vdd - 1),
     })

@@ -100,3 +100,9 @@ def worst_stress(devices, voltages):
                         float(np.max(np.abs(np.asarray(vg - vd)))),
                         float(np.max(np.abs(np.asarray(vd - vs))))))
     return results
+
+
+def over_limit(results, limit):
+    """Devices whose largest VGS, VGD or VDS passes limit, worst first."""
+    over = [row for row in results if max(row[1:]) > limit]
+    return sorted(over, key=lambda row: max(row[1:]), reverse=True)
