@@ -59,3 +59,18 @@ def test_port_count_mismatch_fails():
     text = open(os.path.join(CASES, "stress_netlist.spice")).read()
     with pytest.raises(MeasureError):
         stress.flatten(stress.parse_subckts(text), "xdut", ["vdd", "0", "in"], "pair")
+
+
+ROWS = [("a", 2.0, 2.1, 1.0), ("b", 2.3, 0.0, 0.0), ("c", 1.0, 1.0, 2.09), ("d", 2.07, 2.07, 2.07)]
+
+
+@pytest.mark.parametrize("rows", [ROWS, ROWS[::-1]])
+def test_devices_over_the_limit_worst_first(rows):
+    assert [row[0] for row in stress.over_limit(rows, 2.079)] == ["b", "a", "c"]
+
+
+def test_one_device_over_from_a_record():
+    results = stress.worst_stress(devices(), waves(1.0, -0.4))
+    over = stress.over_limit(results, 2.079)
+    assert [row[0] for row in over] == ["xdut.x2.xp"]
+    assert over[0][3] == pytest.approx(2.2)
