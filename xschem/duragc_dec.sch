@@ -29,10 +29,24 @@ C {opin.sym} -800 -360 0 0 {name=ps2 lab=sel[2]}
 C {opin.sym} -800 -340 0 0 {name=ps1 lab=sel[1]}
 
 C {sky130_stdcells/dfxtp_1.sym} 0 -600 0 0 {name=xreg[3:0] VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -90 -610 0 0 {name=l11 lab=p1}
+C {lab_pin.sym} -90 -610 0 0 {name=l11 lab=clock}
 C {lab_pin.sym} -90 -590 0 0 {name=l12 lab=k[3:0]}
 C {lab_pin.sym} 90 -610 0 0 {name=l13 lab=q[3:0]}
 T {k is taken only at the start of sampling, so a unit never switches late in p1} -90 -550 0 0 0.2 0.2 {}
+
+T {register clock} -300 -800 0 0 0.3 0.3 {}
+T {The registers take p1 through an RC that slows its edges to about 1.3 ns, because sharp edges kick nodes inside the kit flop up to 0.16 V past the rails at ff_hot.} -300 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -250 -700 0 0 {name=R1
+L=12
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -250 -730 0 0 {name=lr1 lab=p1}
+C {lab_pin.sym} -250 -670 0 0 {name=lr2 lab=clock}
+C {lab_pin.sym} -270 -700 0 0 {name=lr3 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -700 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -150 -730 0 0 {name=lc1 lab=clock}
+C {lab_pin.sym} -150 -670 0 0 {name=lc2 lab=vss}
 
 C {sky130_stdcells/or4_1.sym} 400 -600 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 340 -660 0 0 {name=l101 lab=q[3]}
