@@ -1,4 +1,4 @@
-duragc settling: 1 V differential steps at code 16, against the same samples held for 50 us
+duragc settling and droop: 1 V differential steps at code 16, held for a normal period and for 50 us
 .include $ROOT/netlist/duragc_chan.spice
 
 .param per=10u t0=100n

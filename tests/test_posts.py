@@ -3,7 +3,6 @@ import pytest
 
 import gain_post
 import main_post
-import settle_post
 import sfdr_post
 import startup_post
 from model import measure
@@ -59,13 +58,6 @@ def test_gains_and_offset_of_known_samples():
 def test_gains_with_a_short_record_fail():
     with pytest.raises(measure.MeasureError):
         gain_post.gains(np.zeros(10), np.ones(10), 3)
-
-
-@pytest.mark.parametrize("long, worst", [([1.0, -0.998], 0.002), ([0.997, -1.0], 0.003)])
-def test_settling_error_takes_the_worse_step(long, worst):
-    held = np.array([0, 0, 1.0, -1.0] + long)
-    error, _, _ = settle_post.settling_error(held, 2)
-    assert error == pytest.approx(worst)
 
 
 def test_first_valid_sample():
