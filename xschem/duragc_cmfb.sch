@@ -38,12 +38,8 @@ C {lab_pin.sym} 900 -370 0 0 {name=l402 lab=bn}
 T {matches C3} 920 -420 0 0 0.2 0.2 {}
 
 T {transfer switches, p1} 0 -260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=M1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -180 0 0 {name=l501 lab=bp}
-C {lab_pin.sym} -20 -150 0 0 {name=l502 lab=p1}
-C {lab_pin.sym} 20 -120 0 0 {name=l503 lab=outp}
-C {lab_pin.sym} 20 -150 0 0 {name=l504 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {The output side of each refresh cap has a PMOS switch alone, because an NMOS with its gate at vdd sees more than vdd + 5 % when a full-swing input step in p1 drives the output below vss. The outputs in p1 and vcm in p2 sit at mid-rail, where the PMOS conducts.} 0 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M2 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 -180 0 0 {name=l601 lab=outp}
 C {lab_pin.sym} 130 -150 0 0 {name=l602 lab=p1b}
 C {lab_pin.sym} 170 -120 0 0 {name=l603 lab=bp}
@@ -61,12 +57,7 @@ C {lab_pin.sym} 430 -150 0 0 {name=l802 lab=p1b}
 C {lab_pin.sym} 470 -120 0 0 {name=l803 lab=ap}
 C {lab_pin.sym} 470 -150 0 0 {name=l804 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -150 0 0 {name=M5 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 0 {name=l901 lab=bn}
-C {lab_pin.sym} 580 -150 0 0 {name=l902 lab=p1}
-C {lab_pin.sym} 620 -120 0 0 {name=l903 lab=outn}
-C {lab_pin.sym} 620 -150 0 0 {name=l904 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -150 0 0 {name=M6 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -150 0 0 {name=M6 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 -180 0 0 {name=l1001 lab=outn}
 C {lab_pin.sym} 730 -150 0 0 {name=l1002 lab=p1b}
 C {lab_pin.sym} 770 -120 0 0 {name=l1003 lab=bn}
@@ -84,12 +75,7 @@ C {lab_pin.sym} 1070 -120 0 0 {name=l1203 lab=an}
 C {lab_pin.sym} 1070 -150 0 0 {name=l1204 lab=vdd}
 
 T {refresh switches, p2} 0 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l1301 lab=bp}
-C {lab_pin.sym} -20 100 0 0 {name=l1302 lab=p2}
-C {lab_pin.sym} 20 130 0 0 {name=l1303 lab=vcm}
-C {lab_pin.sym} 20 100 0 0 {name=l1304 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 100 0 0 {name=M10 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 100 0 0 {name=M10 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 70 0 0 {name=l1401 lab=vcm}
 C {lab_pin.sym} 130 100 0 0 {name=l1402 lab=p2b}
 C {lab_pin.sym} 170 130 0 0 {name=l1403 lab=bp}
@@ -107,12 +93,7 @@ C {lab_pin.sym} 430 100 0 0 {name=l1602 lab=p2b}
 C {lab_pin.sym} 470 130 0 0 {name=l1603 lab=ap}
 C {lab_pin.sym} 470 100 0 0 {name=l1604 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l1701 lab=bn}
-C {lab_pin.sym} 580 100 0 0 {name=l1702 lab=p2}
-C {lab_pin.sym} 620 130 0 0 {name=l1703 lab=vcm}
-C {lab_pin.sym} 620 100 0 0 {name=l1704 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 100 0 0 {name=M14 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 100 0 0 {name=M14 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 70 0 0 {name=l1801 lab=vcm}
 C {lab_pin.sym} 730 100 0 0 {name=l1802 lab=p2b}
 C {lab_pin.sym} 770 130 0 0 {name=l1803 lab=bn}
