@@ -53,6 +53,7 @@ def settling_figures(table, vdd, first=WARM):
                                           falls[index] - starts[index])
         finals.append(final)
         droops.append(droop)
+    # droop in V/s is numerically mV/ms
     finals, droops = np.array(finals), np.array(droops)
     return {
         "err_mv": 1e3 * np.abs(normal - finals).max(),
