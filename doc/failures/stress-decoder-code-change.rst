@@ -17,4 +17,4 @@ buf_2 (x9, one input)                   2.02
 
 When the inputs of a stack switch together in one direction, the device nearest the output can turn off before the one nearest the rail. The node between them is then left floating at the rail, and the later gate edge couples it past the rail through the overlap. The kit's SPICE netlists of the cells carry no junction areas, so those nodes have no diffusion capacitance or diode in the simulation, but with areas of W x 0.29 um added to every device the same run still gives 2.13 to 2.41 V.
 
-Not mended. Slower edges do not help, because the kick on a floating node does not depend on the edge rate. A fix must make the device nearest the rail switch first in every stack, for example by skewing the register outputs through RCs of kit passives and choosing each gate's pin order for that skew, and the same holds for agc_ctrl and for any kit logic that switches at ff_hot. The stress bench should then step k, so that the decoder is judged whatever state its registers start in.
+Not mended. Slower edges do not help, because the kick on a floating node does not depend on the edge rate. In the decode gates a fix must make the device nearest the rail switch first in every stack, for example by skewing the register outputs through RCs of kit passives and choosing each gate's pin order for that skew. The registers' own worst device (x0, on the slave's feedback stack) is inside the kit cell, where no pin order reaches, so registers that meet the limit through code changes would have to be built from transistors. The same holds for agc_ctrl and for any kit logic that switches at ff_hot. The stress bench should then step k, so that the decoder is judged whatever state its registers start in.
