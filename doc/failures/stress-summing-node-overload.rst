@@ -19,6 +19,8 @@ Fix in duragc_cmfb: the output side of each refresh capacitor (bp, bn) has a PMO
 
 The array cannot be mended from the CMFB or the opamp. The charge arrives on the summing nodes, and an output clamp in the opamp would have to pull them back through the autozero switch, whose resistance of about 1 kOhm drops a volt at the 1 mA needed, so sump would still go below vss. Such a clamp would also load the output within its swing, because at 85 C its current changes only e-fold per 40 mV.
 
-Proposed fix, in duragc_array: clamps on sump and sumn that are active in p1 only. An nfet_01v8_lvt of about W = 10 um, L = 0.15 um from vdd to the summing node, with its gate at about 0.75 V in p1 and at vss in p2, begins to conduct near 0.35 V and carries about 1 mA with 0.3 V of overdrive, and a pfet_01v8_lvt mirrors it at the top. In p1 the summing node sits at vcm, so the clamps are off in normal operation, and in p2 they are cut off hard, so they add only junction leakage (common mode) and a few fF to the summing node. This has not been simulated.
+The summing nodes also leave the rails without the mid-sample steps. When p2 shorts the buses after a sample taken at the rails, sump reaches 2.112 V (55.12 us) and -0.084 V (5.12 us) in the hold, which alone puts XMAZNP and XMAZNN at 2.11 V from gate to drain.
+
+Proposed fix, in duragc_array: a clamp on each summing node toward each rail, an nfet_01v8_lvt from vdd and a pfet_01v8_lvt from vss with their gates at fixed biases, so that the node stays about 0.1 V inside the rails while about 1 mA flows for a few ns. The clamps must act in both phases, so their leakage at vcm in hold must stay well under the 1 pA that sets the droop today. In an operating-point run at ff_hot, an nfet_01v8_lvt of W = 10 um, L = 0.15 um with its gate at the opamp's cascode bias (0.83 V) leaks 14 pA into a node at vcm. Only the difference between the two sides moves the output, but a mismatch of 10 % would already give 7 mV/ms, and each 90 mV less on the gate cuts the leakage tenfold. A gate about 0.3 V lower and a wider device would do. The clamps add a few fF to each summing node. This has not been simulated in the channel.
 
 The feedback plates have a second cause. When p1 rises after a saturated hold, the autozero switch pulls sump from about 1.9 V to the output while fbp is still floating, because p1e and p1 rise within 20 ps of each other. The drop couples through the feedback unit and takes fbp to -0.175 V before XMFVNP holds it, which gives XMFOPP 2.158 V from gate to drain. Raising p1e about 1 ns after p1 in duragc_clkgen (p1e need only lead p1 at the fall) lets the vcm switch hold fbp first.
