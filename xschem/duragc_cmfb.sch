@@ -38,7 +38,7 @@ C {lab_pin.sym} 900 -370 0 0 {name=l402 lab=bn}
 T {matches C3} 920 -420 0 0 0.2 0.2 {}
 
 T {transfer switches, p1} 0 -260 0 0 0.25 0.25 {}
-T {The output side of each refresh cap has a PMOS switch alone, because an NMOS with its gate at vdd sees more than vdd + 5 % when a full-swing input step in p1 drives the output below vss. The outputs in p1 and vcm in p2 sit at mid-rail, where the PMOS conducts.} 0 -240 0 0 0.2 0.2 {}
+T {the output side of each refresh cap has a pmos switch alone, because an nmos with its gate at vdd sees more than vdd + 5 % when a full-swing input step in p1 drives the output below vss. the outputs in p1 and vcm in p2 sit at mid-rail, where the pmos conducts} 0 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M2 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 -180 0 0 {name=l601 lab=outp}
 C {lab_pin.sym} 130 -150 0 0 {name=l602 lab=p1b}

@@ -35,7 +35,7 @@ C {lab_pin.sym} 90 -610 0 0 {name=l13 lab=q[3:0]}
 T {k is taken only at the start of sampling, so a unit never switches late in p1} -90 -550 0 0 0.2 0.2 {}
 
 T {register clock} -300 -800 0 0 0.3 0.3 {}
-T {The registers take p1 through an RC that slows its edges to about 1.3 ns, because sharp edges kick nodes inside the kit flop up to 0.16 V past the rails at ff_hot.} -300 -780 0 0 0.2 0.2 {}
+T {the registers take p1 through an rc that slows its edges to about 1.3 ns, because sharp edges kick nodes inside the kit flop up to 0.16 V past the rails at ff_hot} -300 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -250 -700 0 0 {name=R1
 L=12
 model=res_high_po_0p35
