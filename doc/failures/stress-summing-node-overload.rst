@@ -21,6 +21,19 @@ The array cannot be mended from the CMFB or the opamp. The charge arrives on the
 
 The summing nodes also leave the rails without the mid-sample steps. When p2 shorts the buses after a sample taken at the rails, sump reaches 2.112 V (55.12 us) and -0.084 V (5.12 us) in the hold, which alone puts XMAZNP and XMAZNN at 2.11 V from gate to drain.
 
-Proposed fix, in duragc_array: a clamp on each summing node toward each rail, an nfet_01v8_lvt from vdd and a pfet_01v8_lvt from vss with their gates at fixed biases, so that the node stays about 0.1 V inside the rails while about 1 mA flows for a few ns. The clamps must act in both phases, so their leakage at vcm in hold must stay well under the 1 pA that sets the droop today. In an operating-point run at ff_hot, an nfet_01v8_lvt of W = 10 um, L = 0.15 um with its gate at the opamp's cascode bias (0.83 V) leaks 14 pA into a node at vcm. Only the difference between the two sides moves the output, but a mismatch of 10 % would already give 7 mV/ms, and each 90 mV less on the gate cuts the leakage tenfold. A gate about 0.3 V lower and a wider device would do. The clamps add a few fF to each summing node. This has not been simulated in the channel.
+Proposed fix, in duragc_array with its biases: a clamp on each summing node toward each rail, acting in both phases. The gates sit at fixed biases from replica diodes, so that a clamp carries some hundreds of uA with its summing node at the rail and next to nothing with it at vcm. A gate at the opamp's cascode bias would be too high. In an operating-point run at ff_hot, an nfet_01v8_lvt of W = 10 um, L = 0.15 um with its gate at 0.83 V leaks 14 pA into a node at vcm, and only the difference between the two sides moves the output, but a mismatch of 10 % would already give 7 mV/ms.
 
-The feedback plates have a second cause. When p1 rises after a saturated hold, the autozero switch pulls sump from about 1.9 V to the output while fbp is still floating, because p1e and p1 rise within 20 ps of each other. The drop couples through the feedback unit and takes fbp to -0.175 V before XMFVNP holds it, which gives XMFOPP 2.158 V from gate to drain. Raising p1e about 1 ns after p1 in duragc_clkgen (p1e need only lead p1 at the fall) lets the vcm switch hold fbp first.
+A trial in a copy of the final stress run at ff_hot (schematic netlists) used these devices, added to the channel:
+
+============================  ===========================================================
+Device                        Connection
+============================  ===========================================================
+nfet_01v8_lvt 40/0.15, nf 4   vdd to sump and to sumn, gate gcn
+pfet_01v8_lvt 80/0.35, nf 8   vss to sump and to sumn, gate gcp
+nfet_01v8_lvt 1/0.15          diode at gcn (0.61 V), fed from a mirror of ibn
+pfet_01v8_lvt 2/0.35          diode at gcp (1.56 V), fed from a mirror of ibn
+============================  ===========================================================
+
+The summing nodes then stay between 0.156 and 1.857 V, the outputs between -0.001 and 1.932 V and fbp above -0.077 V. No device of duragc_array is over the limit (worst 2.058 V, XMFOPN), and two of the comparator's 20 devices come under it. In the same trial on the ff_hot settle run, the settling error rises from 0.0021 to 0.0154 mV and the droop from 4.60 to 6.07 mV/ms, both well inside their rows. The three bias branches of the trial draw 34 uA more, and the other corners have not been run.
+
+The feedback plates have a second cause. When p1 rises after a saturated hold, the autozero switch pulls sump from about 1.9 V to the output while fbp is still floating, because p1e and p1 rise within 20 ps of each other. The drop couples through the feedback unit and takes fbp to -0.175 V before XMFVNP holds it, which gives XMFOPP 2.158 V from gate to drain. Raising p1e about 1 ns after p1 in duragc_clkgen (p1e need only lead p1 at the fall) would let the vcm switch hold fbp first. With the clamps above sump no longer sits at 1.9 V in the hold, and fbp stays above -0.077 V without this change.
