@@ -3,7 +3,7 @@
 .subckt duragc_chan vdd vss vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 trip
 
 * clocks and code
-xclk vdd vss clk p1 p1b p1e p1eb p2 p2b strobe duragc_clkgen
+xclk vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb pth pthb strobe duragc_clkgen
 xdec vdd vss k3 k2 k1 k0 p1 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 duragc_dec
 
 * input switches
@@ -21,6 +21,6 @@ xcmfb vdd vss voutp voutn vcm vcmfb ibn p1 p1b p2 p2b duragc_cmfb
 xbias vdd vss ibias ibn ibcas duragc_bias
 
 * level detector
-xcmp vdd vss voutp voutn vthp vthn strobe p2 p2b trip tripb duragc_cmp
+xcmp vdd vss voutp voutn vthp vthn vcm p2 p2b p2e p2eb pth pthb strobe trip tripb duragc_cmp
 
 .ends duragc_chan
