@@ -12,7 +12,7 @@ duragc comparator: trip point by bisection at three thresholds, node extremes at
 * j-th sample of a case, and back to zero after the last one
 vwindow window vss pulse(0 1 {t0+per/4} 10n 10n 100n {per})
 bcount count vss v={floor((time-t0-per/8)/per) - nwarm}
-bindex index vss v={v(count) - nsteps*floor(v(count)/nsteps)}
+bindex index vss v={v(count) - nsteps*floor((v(count)+0.5)/nsteps)}
 bstep vss state i={v(window) * (v(index) < nsteps-1.5
 + ? 1n/110n * first * pow(2, -v(index)) * (vdd/2 - v(trip)) / (vdd/2)
 + : -v(state))}

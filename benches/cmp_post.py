@@ -121,7 +121,7 @@ def main():
         if np.any(np.abs(inputs[last]) < 0.9 * vdd):
             raise measure.MeasureError("outputs not saturated in the last samples")
         saturated_errors += int(np.sum(decisions[last] != (inputs[last] > thresholds[last])))
-        runt_count += runts(time, trip, samples, vdd)
+        runt_count += runts(time, trip, samples[WARM:], vdd)
 
     text = ""
     for name in ("cells.spice", "run.sp"):

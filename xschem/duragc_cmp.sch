@@ -36,7 +36,7 @@ C {lab_pin.sym} -980 -380 0 1 {name=l9 lab=refp}
 C {lab_pin.sym} -1020 -350 0 0 {name=l10 lab=pth}
 C {lab_pin.sym} -980 -320 0 1 {name=l11 lab=ap}
 C {lab_pin.sym} -980 -350 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -850 -350 0 0 {name=M4 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -850 -350 0 0 {name=M4 L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -830 -380 0 1 {name=l13 lab=ap}
 C {lab_pin.sym} -870 -350 0 0 {name=l14 lab=pthb}
 C {lab_pin.sym} -830 -320 0 1 {name=l15 lab=refp}
@@ -72,7 +72,7 @@ C {lab_pin.sym} -280 -380 0 1 {name=l37 lab=refn}
 C {lab_pin.sym} -320 -350 0 0 {name=l38 lab=pth}
 C {lab_pin.sym} -280 -320 0 1 {name=l39 lab=an}
 C {lab_pin.sym} -280 -350 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -350 0 0 {name=M10 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -350 0 0 {name=M10 L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -130 -380 0 1 {name=l41 lab=an}
 C {lab_pin.sym} -170 -350 0 0 {name=l42 lab=pthb}
 C {lab_pin.sym} -130 -320 0 1 {name=l43 lab=refn}
@@ -93,6 +93,8 @@ C {lab_pin.sym} 0 -270 0 0 {name=l54 lab=an}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -300 0 0 {name=C4 model=cap_mim_m3_1 W=7.85 L=7.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 -330 0 0 {name=l55 lab=ln}
 C {lab_pin.sym} 150 -270 0 0 {name=l56 lab=vcm}
+T {the threshold switches' pmos is 3.6 times the nmos so that both sides settle alike with
+vthp and vthn far apart. with equal devices the trip point moved with the threshold} -1000 -60 0 0 0.2 0.2 {}
 T {the latch-side switch opens on p2e, before p2, so the sample is taken with a fixed charge.
 c2 and c4 hold alpha near 0.6, which keeps lp and ln inside the rails at 1.62 v with the
 outputs at the rails and a 0.8 v threshold} -1000 -180 0 0 0.2 0.2 {}
