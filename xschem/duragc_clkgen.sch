@@ -69,7 +69,9 @@ C {lab_pin.sym} 1140 -80 0 0 {name=l31 lab=tap2}
 C {lab_pin.sym} 1260 -100 0 1 {name=l32 lab=pth_node}
 T {p2 falls one stage after clk, behind p2e. p2e rises with clk's fall, so the comparator's
 latch-side nodes are back on vcm before p2 closes its input switches. pth drives the
-threshold onto the comparator one stage after p2 falls, and the strobe follows a stage later} 0 -40 0 0 0.2 0.2 {}
+threshold onto the comparator one stage after p2 falls, and the strobe follows a stage later.
+pthb is taken from pth, so the threshold switches' nmos conducts before their wide pmos
+turns on, and its gate edge does not push an output-side plate that sits at vss below it} 0 -40 0 0 0.2 0.2 {}
 T {drivers} 0 20 0 0 0.3 0.3 {}
 C {sky130_stdcells/buf_4.sym} 0 100 0 0 {name=xd1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 100 0 0 {name=l33 lab=p1_node}
@@ -99,7 +101,7 @@ C {sky130_stdcells/buf_2.sym} 1200 100 0 0 {name=xd9 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 1160 100 0 0 {name=l49 lab=pth_node}
 C {lab_pin.sym} 1240 100 0 1 {name=l50 lab=pth}
 C {sky130_stdcells/inv_2.sym} 1200 200 0 0 {name=xd10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 200 0 0 {name=l51 lab=pth_node}
+C {lab_pin.sym} 1160 200 0 0 {name=l51 lab=pth}
 C {lab_pin.sym} 1240 200 0 1 {name=l52 lab=pthb}
 C {sky130_stdcells/buf_2.sym} 1500 100 0 0 {name=xd11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1460 100 0 0 {name=l53 lab=p1e_node}
