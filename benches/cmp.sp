@@ -64,13 +64,12 @@ xlow vdd 0 p2 p2b p2e p2eb pth pthb strobe trip2 inp2 inn2 refps2 refns2 vcms tr
 set num_threads=1
 save v(p2e) v(strobe) v(trip1) v(trip2) v(inp1) v(inn1) v(inp2) v(inn2) v(refps1) v(refns1) v(refps2) v(refns2)
 + v(xhigh.xcmp.ap) v(xhigh.xcmp.an) v(xhigh.xcmp.lp) v(xhigh.xcmp.ln) v(xhigh.xcmp.tail) v(xhigh.xcmp.dp)
-+ v(xhigh.xcmp.dn) v(xhigh.xcmp.sp) v(xhigh.xcmp.sn) v(xhigh.xcmp.setb) v(xhigh.xcmp.resetb) v(xhigh.tripb)
-+ v(xhigh.xcmp.x1.a_27_93#) v(xhigh.xcmp.x1.a_206_47#) v(xhigh.xcmp.x2.a_27_93#) v(xhigh.xcmp.x2.a_206_47#)
-+ v(xhigh.xcmp.x3.a_113_47#) v(xhigh.xcmp.x4.a_113_47#)
++ v(xhigh.xcmp.dn) v(xhigh.xcmp.sp) v(xhigh.xcmp.sn) v(xhigh.xcmp.snb) v(xhigh.xcmp.spb) v(xhigh.xcmp.setm)
++ v(xhigh.xcmp.resetm) v(xhigh.xcmp.setb) v(xhigh.xcmp.resetb) v(xhigh.xcmp.tripm) v(xhigh.xcmp.tripbm) v(xhigh.tripb)
 run
 
 * extremes of every node inside one comparator, read by the post script
-foreach node xhigh.xcmp.ap xhigh.xcmp.an xhigh.xcmp.lp xhigh.xcmp.ln xhigh.xcmp.tail xhigh.xcmp.dp xhigh.xcmp.dn xhigh.xcmp.sp xhigh.xcmp.sn xhigh.xcmp.setb xhigh.xcmp.resetb trip1 xhigh.tripb xhigh.xcmp.x1.a_27_93# xhigh.xcmp.x1.a_206_47# xhigh.xcmp.x2.a_27_93# xhigh.xcmp.x2.a_206_47# xhigh.xcmp.x3.a_113_47# xhigh.xcmp.x4.a_113_47#
+foreach node xhigh.xcmp.ap xhigh.xcmp.an xhigh.xcmp.lp xhigh.xcmp.ln xhigh.xcmp.tail xhigh.xcmp.dp xhigh.xcmp.dn xhigh.xcmp.sp xhigh.xcmp.sn xhigh.xcmp.snb xhigh.xcmp.spb xhigh.xcmp.setm xhigh.xcmp.resetm xhigh.xcmp.setb xhigh.xcmp.resetb xhigh.xcmp.tripm xhigh.xcmp.tripbm trip1 xhigh.tripb
   let top = maximum(v($node))
   let bottom = minimum(v($node))
   echo extreme $node $&top $&bottom

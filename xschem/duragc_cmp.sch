@@ -154,60 +154,164 @@ C {lab_pin.sym} 270 -420 0 1 {name=l95 lab=sn}
 C {lab_pin.sym} 270 -450 0 1 {name=l96 lab=vdd}
 T {sr latch} 800 -640 0 0 0.3 0.3 {}
 T {each side is set only while its own input is low and the other still high, so the
-common fall of sp and sn before they part never reaches the latch} 800 -220 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2b_1.sym} 900 -450 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 840 -470 0 0 {name=l97 lab=sn}
-C {lab_pin.sym} 840 -430 0 0 {name=l98 lab=sp}
-C {lab_pin.sym} 960 -450 0 1 {name=l99 lab=setb}
-C {sky130_stdcells/nand2b_1.sym} 900 -300 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 840 -320 0 0 {name=l100 lab=sp}
-C {lab_pin.sym} 840 -280 0 0 {name=l101 lab=sn}
-C {lab_pin.sym} 960 -300 0 1 {name=l102 lab=resetb}
-C {sky130_stdcells/nand2_1.sym} 1200 -450 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1140 -470 0 0 {name=l103 lab=setb}
-C {lab_pin.sym} 1140 -430 0 0 {name=l104 lab=tripb}
-C {lab_pin.sym} 1260 -450 0 1 {name=l105 lab=trip}
-C {sky130_stdcells/nand2_1.sym} 1200 -300 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1140 -320 0 0 {name=l106 lab=resetb}
-C {lab_pin.sym} 1140 -280 0 0 {name=l107 lab=trip}
-C {lab_pin.sym} 1260 -300 0 1 {name=l108 lab=tripb}
+common fall of sp and sn before they part never reaches the latch. the gates are drawn
+from devices rather than kit cells, whose netlists have no junction areas and leave the
+series nodes free to swing far outside the rails} 800 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 1 {name=l97 lab=snb}
+C {lab_pin.sym} 780 -400 0 0 {name=l98 lab=sn}
+C {lab_pin.sym} 820 -370 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 820 -400 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -550 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -580 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 780 -550 0 0 {name=l102 lab=sn}
+C {lab_pin.sym} 820 -520 0 1 {name=l103 lab=snb}
+C {lab_pin.sym} 820 -550 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -400 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -430 0 1 {name=l105 lab=spb}
+C {lab_pin.sym} 1280 -400 0 0 {name=l106 lab=sp}
+C {lab_pin.sym} 1320 -370 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1320 -400 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -550 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -580 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1280 -550 0 0 {name=l110 lab=sp}
+C {lab_pin.sym} 1320 -520 0 1 {name=l111 lab=spb}
+C {lab_pin.sym} 1320 -550 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -280 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 780 -250 0 0 {name=l114 lab=snb}
+C {lab_pin.sym} 820 -220 0 1 {name=l115 lab=setb}
+C {lab_pin.sym} 820 -250 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -250 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 -280 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 900 -250 0 0 {name=l118 lab=sp}
+C {lab_pin.sym} 940 -220 0 1 {name=l119 lab=setb}
+C {lab_pin.sym} 940 -250 0 1 {name=l120 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M28 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l121 lab=setb}
+C {lab_pin.sym} 780 -100 0 0 {name=l122 lab=snb}
+C {lab_pin.sym} 820 -70 0 1 {name=l123 lab=setm}
+C {lab_pin.sym} 820 -100 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=M29 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 20 0 1 {name=l125 lab=setm}
+C {lab_pin.sym} 780 50 0 0 {name=l126 lab=sp}
+C {lab_pin.sym} 820 80 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 820 50 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -250 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1070 -280 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 1030 -250 0 0 {name=l130 lab=spb}
+C {lab_pin.sym} 1070 -220 0 1 {name=l131 lab=resetb}
+C {lab_pin.sym} 1070 -250 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1170 -250 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1190 -280 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 1150 -250 0 0 {name=l134 lab=sn}
+C {lab_pin.sym} 1190 -220 0 1 {name=l135 lab=resetb}
+C {lab_pin.sym} 1190 -250 0 1 {name=l136 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 -100 0 0 {name=M34 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1070 -130 0 1 {name=l137 lab=resetb}
+C {lab_pin.sym} 1030 -100 0 0 {name=l138 lab=spb}
+C {lab_pin.sym} 1070 -70 0 1 {name=l139 lab=resetm}
+C {lab_pin.sym} 1070 -100 0 1 {name=l140 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 50 0 0 {name=M35 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1070 20 0 1 {name=l141 lab=resetm}
+C {lab_pin.sym} 1030 50 0 0 {name=l142 lab=sn}
+C {lab_pin.sym} 1070 80 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 1070 50 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -280 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 1280 -250 0 0 {name=l146 lab=setb}
+C {lab_pin.sym} 1320 -220 0 1 {name=l147 lab=trip}
+C {lab_pin.sym} 1320 -250 0 1 {name=l148 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -250 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 -280 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 1400 -250 0 0 {name=l150 lab=tripb}
+C {lab_pin.sym} 1440 -220 0 1 {name=l151 lab=trip}
+C {lab_pin.sym} 1440 -250 0 1 {name=l152 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M38 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 1 {name=l153 lab=trip}
+C {lab_pin.sym} 1280 -100 0 0 {name=l154 lab=setb}
+C {lab_pin.sym} 1320 -70 0 1 {name=l155 lab=tripm}
+C {lab_pin.sym} 1320 -100 0 1 {name=l156 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 50 0 0 {name=M39 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 20 0 1 {name=l157 lab=tripm}
+C {lab_pin.sym} 1280 50 0 0 {name=l158 lab=tripb}
+C {lab_pin.sym} 1320 80 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 1320 50 0 1 {name=l160 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -250 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1570 -280 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 1530 -250 0 0 {name=l162 lab=resetb}
+C {lab_pin.sym} 1570 -220 0 1 {name=l163 lab=tripb}
+C {lab_pin.sym} 1570 -250 0 1 {name=l164 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1670 -250 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1690 -280 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 1650 -250 0 0 {name=l166 lab=trip}
+C {lab_pin.sym} 1690 -220 0 1 {name=l167 lab=tripb}
+C {lab_pin.sym} 1690 -250 0 1 {name=l168 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 -100 0 0 {name=M42 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1570 -130 0 1 {name=l169 lab=tripb}
+C {lab_pin.sym} 1530 -100 0 0 {name=l170 lab=resetb}
+C {lab_pin.sym} 1570 -70 0 1 {name=l171 lab=tripbm}
+C {lab_pin.sym} 1570 -100 0 1 {name=l172 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 50 0 0 {name=M43 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1570 20 0 1 {name=l173 lab=tripbm}
+C {lab_pin.sym} 1530 50 0 0 {name=l174 lab=trip}
+C {lab_pin.sym} 1570 80 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 1570 50 0 1 {name=l176 lab=vss}
 T {wire loads} 0 300 0 0 0.3 0.3 {}
 C {capa.sym} 0 400 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 370 0 0 {name=l109 lab=lp}
-C {lab_pin.sym} 0 430 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 0 370 0 0 {name=l177 lab=lp}
+C {lab_pin.sym} 0 430 0 0 {name=l178 lab=vss}
 C {capa.sym} 100 400 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 370 0 0 {name=l111 lab=ln}
-C {lab_pin.sym} 100 430 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 100 370 0 0 {name=l179 lab=ln}
+C {lab_pin.sym} 100 430 0 0 {name=l180 lab=vss}
 C {capa.sym} 200 400 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 370 0 0 {name=l113 lab=ap}
-C {lab_pin.sym} 200 430 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 200 370 0 0 {name=l181 lab=ap}
+C {lab_pin.sym} 200 430 0 0 {name=l182 lab=vss}
 C {capa.sym} 300 400 0 0 {name=CW4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 370 0 0 {name=l115 lab=an}
-C {lab_pin.sym} 300 430 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 300 370 0 0 {name=l183 lab=an}
+C {lab_pin.sym} 300 430 0 0 {name=l184 lab=vss}
 C {capa.sym} 400 400 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 370 0 0 {name=l117 lab=tail}
-C {lab_pin.sym} 400 430 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 400 370 0 0 {name=l185 lab=tail}
+C {lab_pin.sym} 400 430 0 0 {name=l186 lab=vss}
 C {capa.sym} 500 400 0 0 {name=CW6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 370 0 0 {name=l119 lab=dp}
-C {lab_pin.sym} 500 430 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 500 370 0 0 {name=l187 lab=dp}
+C {lab_pin.sym} 500 430 0 0 {name=l188 lab=vss}
 C {capa.sym} 600 400 0 0 {name=CW7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 370 0 0 {name=l121 lab=dn}
-C {lab_pin.sym} 600 430 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 600 370 0 0 {name=l189 lab=dn}
+C {lab_pin.sym} 600 430 0 0 {name=l190 lab=vss}
 C {capa.sym} 700 400 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 370 0 0 {name=l123 lab=sp}
-C {lab_pin.sym} 700 430 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 700 370 0 0 {name=l191 lab=sp}
+C {lab_pin.sym} 700 430 0 0 {name=l192 lab=vss}
 C {capa.sym} 800 400 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 370 0 0 {name=l125 lab=sn}
-C {lab_pin.sym} 800 430 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 800 370 0 0 {name=l193 lab=sn}
+C {lab_pin.sym} 800 430 0 0 {name=l194 lab=vss}
 C {capa.sym} 900 400 0 0 {name=CW10 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 370 0 0 {name=l127 lab=setb}
-C {lab_pin.sym} 900 430 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 900 370 0 0 {name=l195 lab=snb}
+C {lab_pin.sym} 900 430 0 0 {name=l196 lab=vss}
 C {capa.sym} 1000 400 0 0 {name=CW11 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 370 0 0 {name=l129 lab=resetb}
-C {lab_pin.sym} 1000 430 0 0 {name=l130 lab=vss}
-C {capa.sym} 1100 400 0 0 {name=CW12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 370 0 0 {name=l131 lab=trip}
-C {lab_pin.sym} 1100 430 0 0 {name=l132 lab=vss}
-C {capa.sym} 1200 400 0 0 {name=CW13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 370 0 0 {name=l133 lab=tripb}
-C {lab_pin.sym} 1200 430 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 1000 370 0 0 {name=l197 lab=spb}
+C {lab_pin.sym} 1000 430 0 0 {name=l198 lab=vss}
+C {capa.sym} 1100 400 0 0 {name=CW12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1100 370 0 0 {name=l199 lab=setm}
+C {lab_pin.sym} 1100 430 0 0 {name=l200 lab=vss}
+C {capa.sym} 1200 400 0 0 {name=CW13 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 370 0 0 {name=l201 lab=resetm}
+C {lab_pin.sym} 1200 430 0 0 {name=l202 lab=vss}
+C {capa.sym} 1300 400 0 0 {name=CW14 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 370 0 0 {name=l203 lab=tripm}
+C {lab_pin.sym} 1300 430 0 0 {name=l204 lab=vss}
+C {capa.sym} 1400 400 0 0 {name=CW15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 370 0 0 {name=l205 lab=tripbm}
+C {lab_pin.sym} 1400 430 0 0 {name=l206 lab=vss}
+C {capa.sym} 1500 400 0 0 {name=CW16 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 370 0 0 {name=l207 lab=setb}
+C {lab_pin.sym} 1500 430 0 0 {name=l208 lab=vss}
+C {capa.sym} 1600 400 0 0 {name=CW17 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 370 0 0 {name=l209 lab=resetb}
+C {lab_pin.sym} 1600 430 0 0 {name=l210 lab=vss}
+C {capa.sym} 1700 400 0 0 {name=CW18 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1700 370 0 0 {name=l211 lab=trip}
+C {lab_pin.sym} 1700 430 0 0 {name=l212 lab=vss}
+C {capa.sym} 1800 400 0 0 {name=CW19 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 370 0 0 {name=l213 lab=tripb}
+C {lab_pin.sym} 1800 430 0 0 {name=l214 lab=vss}
