@@ -37,7 +37,7 @@ def trip_error(inputs, thresholds, decisions):
     inputs, thresholds, decisions = map(np.asarray, (inputs, thresholds, decisions))
     high = decisions.astype(bool)
     if high.all() or not high.any():
-        raise measure.MeasureError("the ramp does not cross the trip point")
+        raise measure.MeasureError("the samples do not bracket the trip point")
     offset = inputs - thresholds
     return max(abs(offset[~high].max()), abs(offset[high].min()))
 
