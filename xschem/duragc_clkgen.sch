@@ -48,64 +48,61 @@ C {lab_pin.sym} 960 -400 0 0 {name=l17 lab=slow3}
 C {lab_pin.sym} 1040 -400 0 1 {name=l18 lab=tap3}
 T {each stage is a weak inverter into 2 pF and a restoring inverter, about 7 ns rising and 13 ns falling at tt} 0 -320 0 0 0.2 0.2 {}
 T {phases} 0 -200 0 0 0.3 0.3 {}
-C {sky130_stdcells/and2_2.sym} 0 -100 0 0 {name=xp1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -60 -120 0 0 {name=l19 lab=tap1}
-C {lab_pin.sym} -60 -80 0 0 {name=l20 lab=tap3}
-C {lab_pin.sym} 60 -100 0 1 {name=l21 lab=p1_node}
-C {sky130_stdcells/and2_2.sym} 300 -100 0 0 {name=xp1e VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 240 -120 0 0 {name=l22 lab=clk}
-C {lab_pin.sym} 240 -80 0 0 {name=l23 lab=tap3}
-C {lab_pin.sym} 360 -100 0 1 {name=l24 lab=p1e_node}
-C {sky130_stdcells/nor2_2.sym} 600 -100 0 0 {name=xp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 540 -120 0 0 {name=l25 lab=tap1}
-C {lab_pin.sym} 540 -80 0 0 {name=l26 lab=tap2}
-C {lab_pin.sym} 660 -100 0 1 {name=l27 lab=p2_node}
+C {sky130_stdcells/nand2_1.sym} 0 -100 0 0 {name=xp1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 -120 0 0 {name=l101 lab=tap3}
+C {lab_pin.sym} -60 -80 0 0 {name=l102 lab=tap1}
+C {lab_pin.sym} 60 -100 0 1 {name=l103 lab=p1_node}
+C {sky130_stdcells/nand2_1.sym} 300 -100 0 0 {name=xp1e VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 240 -120 0 0 {name=l104 lab=tap3}
+C {lab_pin.sym} 240 -80 0 0 {name=l105 lab=clk}
+C {lab_pin.sym} 360 -100 0 1 {name=l106 lab=p1e_node}
+C {sky130_stdcells/nor2_1.sym} 600 -100 0 0 {name=xp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 540 -120 0 0 {name=l107 lab=tap1}
+C {lab_pin.sym} 540 -80 0 0 {name=l108 lab=tap2}
+C {lab_pin.sym} 660 -100 0 1 {name=l109 lab=p2_node}
 C {sky130_stdcells/inv_1.sym} 900 -100 0 0 {name=xp2e VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 860 -100 0 0 {name=l28 lab=clk}
-C {lab_pin.sym} 940 -100 0 1 {name=l29 lab=p2e_node}
-C {sky130_stdcells/and2_1.sym} 1200 -100 0 0 {name=xpth VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1140 -120 0 0 {name=l30 lab=clk}
-C {lab_pin.sym} 1140 -80 0 0 {name=l31 lab=tap2}
-C {lab_pin.sym} 1260 -100 0 1 {name=l32 lab=pth_node}
+C {lab_pin.sym} 860 -100 0 0 {name=l110 lab=clk}
+C {lab_pin.sym} 940 -100 0 1 {name=l111 lab=p2e}
+C {sky130_stdcells/nand2_1.sym} 1200 -100 0 0 {name=xpth VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1140 -120 0 0 {name=l112 lab=tap2}
+C {lab_pin.sym} 1140 -80 0 0 {name=l113 lab=clk}
+C {lab_pin.sym} 1260 -100 0 1 {name=l114 lab=pth_node}
 T {p2 falls one stage after clk, behind p2e. p2e rises with clk's fall, so the comparator's
 latch-side nodes are back on vcm before p2 closes its input switches. pth drives the
 threshold onto the comparator one stage after p2 falls, and the strobe follows a stage later.
-pthb is taken from pth, so the threshold switches' nmos conducts before their wide pmos
-turns on, and its gate edge does not push an output-side plate that sits at vss below it} 0 -40 0 0 0.2 0.2 {}
-T {drivers} 0 20 0 0 0.3 0.3 {}
-C {sky130_stdcells/buf_4.sym} 0 100 0 0 {name=xd1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 100 0 0 {name=l33 lab=p1_node}
-C {lab_pin.sym} 40 100 0 1 {name=l34 lab=p1}
-C {sky130_stdcells/inv_4.sym} 0 200 0 0 {name=xd2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 200 0 0 {name=l35 lab=p1_node}
-C {lab_pin.sym} 40 200 0 1 {name=l36 lab=p1b}
-C {sky130_stdcells/buf_4.sym} 300 100 0 0 {name=xd3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 260 100 0 0 {name=l37 lab=p1e_node}
-C {lab_pin.sym} 340 100 0 1 {name=l38 lab=p1e}
-C {sky130_stdcells/inv_4.sym} 300 200 0 0 {name=xd4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 260 200 0 0 {name=l39 lab=p1e_node}
-C {lab_pin.sym} 340 200 0 1 {name=l40 lab=p1eb}
-C {sky130_stdcells/buf_4.sym} 600 100 0 0 {name=xd5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 560 100 0 0 {name=l41 lab=p2_node}
-C {lab_pin.sym} 640 100 0 1 {name=l42 lab=p2}
-C {sky130_stdcells/inv_4.sym} 600 200 0 0 {name=xd6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 560 200 0 0 {name=l43 lab=p2_node}
-C {lab_pin.sym} 640 200 0 1 {name=l44 lab=p2b}
-C {sky130_stdcells/buf_2.sym} 900 100 0 0 {name=xd7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 860 100 0 0 {name=l45 lab=p2e_node}
-C {lab_pin.sym} 940 100 0 1 {name=l46 lab=p2e}
-C {sky130_stdcells/inv_2.sym} 900 200 0 0 {name=xd8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 860 200 0 0 {name=l47 lab=p2e_node}
-C {lab_pin.sym} 940 200 0 1 {name=l48 lab=p2eb}
-C {sky130_stdcells/buf_2.sym} 1200 100 0 0 {name=xd9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 100 0 0 {name=l49 lab=pth_node}
-C {lab_pin.sym} 1240 100 0 1 {name=l50 lab=pth}
+In every stack the input that switches first drives the device at the rail, so that the
+node inside the stack is held by the output and is not kicked past the rail} 0 -40 0 0 0.2 0.2 {}
+T {drivers, each complement taken from its phase} 0 20 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_2.sym} 0 100 0 0 {name=xd1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 100 0 0 {name=l115 lab=p1_node}
+C {lab_pin.sym} 40 100 0 1 {name=l116 lab=p1}
+C {sky130_stdcells/inv_2.sym} 0 200 0 0 {name=xd2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 200 0 0 {name=l117 lab=p1}
+C {lab_pin.sym} 40 200 0 1 {name=l118 lab=p1b}
+C {sky130_stdcells/inv_2.sym} 300 100 0 0 {name=xd3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 260 100 0 0 {name=l119 lab=p1e_node}
+C {lab_pin.sym} 340 100 0 1 {name=l120 lab=p1e}
+C {sky130_stdcells/inv_1.sym} 300 200 0 0 {name=xd4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 260 200 0 0 {name=l121 lab=p1e}
+C {lab_pin.sym} 340 200 0 1 {name=l122 lab=p1eb}
+C {sky130_stdcells/inv_1.sym} 300 300 0 0 {name=xd11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 260 300 0 0 {name=l123 lab=p1e_node}
+C {lab_pin.sym} 340 300 0 1 {name=l124 lab=strobe}
+C {sky130_stdcells/inv_2.sym} 600 100 0 0 {name=xd5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 560 100 0 0 {name=l125 lab=p2_node}
+C {lab_pin.sym} 640 100 0 1 {name=l126 lab=p2b}
+C {sky130_stdcells/inv_2.sym} 600 200 0 0 {name=xd6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 560 200 0 0 {name=l127 lab=p2b}
+C {lab_pin.sym} 640 200 0 1 {name=l128 lab=p2}
+C {sky130_stdcells/inv_1.sym} 900 100 0 0 {name=xd8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 860 100 0 0 {name=l129 lab=p2e}
+C {lab_pin.sym} 940 100 0 1 {name=l130 lab=p2eb}
+C {sky130_stdcells/inv_1.sym} 1200 100 0 0 {name=xd9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 100 0 0 {name=l131 lab=pth_node}
+C {lab_pin.sym} 1240 100 0 1 {name=l132 lab=pth}
 C {sky130_stdcells/inv_2.sym} 1200 200 0 0 {name=xd10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 200 0 0 {name=l51 lab=pth}
-C {lab_pin.sym} 1240 200 0 1 {name=l52 lab=pthb}
-C {sky130_stdcells/buf_2.sym} 1500 100 0 0 {name=xd11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1460 100 0 0 {name=l53 lab=p1e_node}
-C {lab_pin.sym} 1540 100 0 1 {name=l54 lab=strobe}
+C {lab_pin.sym} 1160 200 0 0 {name=l133 lab=pth}
+C {lab_pin.sym} 1240 200 0 1 {name=l134 lab=pthb}
 T {wire loads} 1200 -560 0 0 0.3 0.3 {}
 C {capa.sym} 1200 -450 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1200 -480 0 0 {name=l55 lab=tap1}
@@ -125,9 +122,6 @@ C {lab_pin.sym} 1600 -420 0 0 {name=l64 lab=vss}
 C {capa.sym} 1700 -450 0 0 {name=CW6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1700 -480 0 0 {name=l65 lab=p2_node}
 C {lab_pin.sym} 1700 -420 0 0 {name=l66 lab=vss}
-C {capa.sym} 1800 -450 0 0 {name=CW7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 -480 0 0 {name=l67 lab=p2e_node}
-C {lab_pin.sym} 1800 -420 0 0 {name=l68 lab=vss}
 C {capa.sym} 1900 -450 0 0 {name=CW8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1900 -480 0 0 {name=l69 lab=pth_node}
 C {lab_pin.sym} 1900 -420 0 0 {name=l70 lab=vss}
