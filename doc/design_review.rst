@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation from three sides (ordinary operation, limits and mode changes, budgets) and one general pass. Ten faults were shown. Nine were fixed in the plan and one was deferred. The table gives each fault with the test or run that covers it in the first cut, and that run's result. Figures are from the schematic netlists unless a row says otherwise.
+The plan was reviewed before any circuit existed, by reading and hand calculation from three sides (ordinary operation, limits and mode changes, budgets) and one general pass. Ten faults were shown. Nine were fixed in the plan and one was deferred. The table gives each fault with the test or run that covers it, and that run's result. Figures are from the schematic netlists of the first cut unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The main bench never came near the threshold, and kickback on a reference behind 1 kOhm moves the trip point by about 10 mV
      - risks main
      - Held samples at vth plus and minus 20 mV at every corner, 0.5 pF of decoupling on each reference inside duragc_cmp, low-VT input pairs
-     - main bench at every corner, with no wrong decision and 8 trips at each corner. The 0.5 pF decoupling and the low-VT pairs were not enough: a plain two-pair StrongARM moved its trip point by up to 44 mV for 20 mV of common mode, and the first cut boosts its tail below vss, which breaks the stress rule (doc/failures/comparator-common-mode.rst)
+     - main bench at every corner, with no wrong decision and 8 trips at each corner. The 0.5 pF decoupling and the low-VT pairs were not enough: a plain two-pair StrongARM moved its trip point by up to 44 mV for 20 mV of common mode, and the first cut boosted its tail below vss, which breaks the stress rule (doc/failures/comparator-common-mode.rst). The comparator was rebuilt after the second review (case 11), and the cmp bench now holds its trip point within 0.8 mV at every corner
    * - 7
      - With a decoder latch open through p1, a code change 20 ns before p1e falls gives a gain of 8.5 instead of 9
      - risks gain
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - At ff_hot the boosted gate reaches 3.0 to 3.8 V against the substrate, and a single pull-down cascode sees about 2.3 V
      - costs margin (reliability)
      - Rule per device for VGS, VGD and VDS, the main switch's gate to bulk excepted, pull-down cascode as a stack of two
-     - stress bench at ff_hot, the project's own row. The bootstrapped switch's devices stay at or below 2.04 V in its own bench. In the channel 44 devices pass 2.08 V: 18 in the comparator (2.48 V at worst, from its boosted tail) and the rest in the clock generator, the decoder, the array and the CMFB (2.12 to 2.18 V), so the row is missed
+     - stress bench at ff_hot, the project's own row, now with 1 ns edges, both phases and thresholds of 0.5 and 0.8 V. The bootstrapped switch's devices stay at or below 2.04 V in its own bench. In the first cut 44 devices passed 2.08 V, 18 of them in the comparator's boosted tail (2.48 V). With the rebuilt comparator, the decoder's RC register clock, the PMOS-only CMFB refresh switches and the extracted array, 121 of 523 devices pass 2.08 V (worst 2.30 V, 16.1 % over), 89 of them array switches whose bottom plates and summing nodes are driven past the rails by rail-to-rail input steps in sampling. The row stays in signoff/pending (doc/failures/stress-summing-node-overload.rst)
    * - 10
      - An asymmetric waveform with held peaks of +0.45 V and -1.2 V never trips
      - costs margin, no row
@@ -64,3 +64,38 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The model's asymmetric-waveform case is not built yet (signoff/pending)
 
 The review also found the output held in the gap after p2, where the comparator fires. That is false: when p2 ends, switch charge reaches the floating summing nodes, and the opamp, now open loop, moves the output by tens of millivolts. The main bench showed wrong decisions at tt, and the comparator now decides on the output stored at the end of p2 (doc/failures/comparator-gap-hold.rst).
+
+Second review
+-------------
+
+The first cut showed that the output does not hold after p2 ends and that its comparator pushed its tail below vss. The detection step, the controller rule and the droop, drawn-array, CPU and verification rows of the plan were revised and reviewed again. Four faults were shown and fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 11
+     - Track capacitors that float while the strobe fires move the trip point by about 25 mV at a 0.8 V threshold, from switch charge that adds differentially, and kickback adds about 8 mV
+     - blocks the comparator's 5 mV budget
+     - Bottom-plate sampling in the comparator on p2e, the threshold applied after p2 on its own phase pth, the strobe one stage later
+     - cmp bench at every corner (schematic), row cmp_trip: 0.46 mV at tt, 0.21 mV at ss_cold and 0.79 mV at ff_hot for thresholds of 0.2, 0.4 and 0.8 V with the output common mode 50 mV off vcm. Row cmp_runts: no runt pulse at any corner
+   * - 12
+     - With alpha = 0.91 a latch-side node reaches -0.05 V or 1.67 V at ss_cold with a 0.8 V threshold and a saturated output
+     - breaks the rule that no node leaves the rails
+     - alpha of about 0.6 from a 128 fF capacitor to vcm on each latch-side node
+     - cmp bench at every corner (schematic), row cmp_rails: the latch-side nodes stay 72 mV or more inside the rails, but the output-side plates pass a rail by up to 42 mV and the SR latch's series nodes and outputs by 130 to 145 mV, each for under a nanosecond at a clock edge, so the row is missed and stands in signoff/pending (doc/failures/comparator-rails.rst)
+   * - 13
+     - A settling reference read 45 us after the normal sample absorbs 0.9 mV of droop
+     - risks settle at ff_hot
+     - Reference from holds of 25 us and 50 us extrapolated back to the end of the normal hold, droop reported as its own row
+     - settle bench at every corner (schematic): settling error 0.0026, 0.0123 and 0.0021 mV, droop 0.024, 0.147 and 4.60 mV/ms at tt, ss_cold and ff_hot against a row of 20 mV/ms. The droop at ff_hot comes from the off PMOS of the autozero switch (doc/failures/settle-reference-droop.rst)
+   * - 14
+     - With the extracted array in every channel bench, CI grows past the 120-minute limit on 2 cores
+     - risks CI by time-out
+     - The cost of a period profiled and cut, the extracted array replacing the schematic, each bench's CPU recorded
+     - doc/cpu.rst. A period cost 24.5 s of CPU before and 18.3 s after in one paired run on a loaded machine. The step limit, the decoder and the clock generator gave the cut, the gain bench warms up for 2 periods instead of 6, and device bypass was tried and dropped because it moved SFDR by 8.7 dB (doc/failures/device-bypass.rst)
