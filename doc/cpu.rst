@@ -38,6 +38,8 @@ Device bypass                                           -14 %, dropped (doc/fail
 Gear integration                                        +1 %, more rejected steps, dropped
 KLU solver                                              over three times slower, dropped
 abstol 1e-10 or vntol 1e-5                              iterations within 4 %, not adopted
+trtol 15 in place of 7                                  -21 %, not adopted, because it widens the
+                                                        truncation error that reltol bounds
 ======================================================  ==========================================
 
 reltol stays at 1e-4 in every bench. Two scratch runs show where the rest of the cost lies: with the decoder's outputs tied to fixed levels a period cost half as much, and with the clock generator also replaced by ideal phases it cost a further 64 % less. The logic that switches twice a period, rather than the analog core, sets the cost.
