@@ -34,7 +34,7 @@ pairs 8 to 15                  as pairs 0 to 7
 n feedback and autozero        vcm, fbn, outn, sumn, outn, fbn
 ============================== ================================================================
 
-The gates rated nW 2 / pW 4 (feedback to output, autozero) are two gates in parallel and the bus short is four. Each pair of units 1 to 15 has its select inverter below the gates, and the gate lines of a pair meet on two short metal 3 jumpers. Unit 0's gates are tied to the tap rails. The clock lines run on metal 3 along the bottom, and busp, busn and vcm on metal 3 along the top of the band.
+The gates rated nW 2 / pW 4 (feedback to output, autozero) are two gates in parallel and the bus short is four. One of the two autozero PMOS fingers of each side is standard-VT, mirrored between the sides, because two low-VT fingers leak too much in the hold phase at ff_hot (doc/failures/autozero-leakage.rst). Each pair of units 1 to 15 has its select inverter below the gates, and the gate lines of a pair meet on two short metal 3 jumpers. Unit 0's gates are tied to the tap rails. The clock lines run on metal 3 along the bottom, and busp, busn and vcm on metal 3 along the top of the band.
 
 Each feedback plate reaches 10 um along the other side's summing strip on metal 3. In differential operation this coupling cancels that of the autozero gates, whose drawn source and drain lie next to each other (doc/failures/array-feedback-coupling.rst). The trim is sized on the extracted netlist at tt.
 

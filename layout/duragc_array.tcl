@@ -64,6 +64,8 @@ set nfet(A) [device sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 guard 0 topc 0 botc 
 set nfet(B) [device sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 0.15 guard 0 topc 0 botc 1 full_metal 1}]
 set pfet(A) [device sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 guard 0 topc 1 botc 0 full_metal 1}]
 set pfet(B) [device sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 guard 0 topc 1 botc 0 full_metal 1}]
+set nfet(Z) $nfet(A)
+set pfet(Z) [device sky130_fd_pr__pfet_01v8 {w 2 l 0.35 guard 0 topc 1 botc 0 full_metal 1}]
 set invn [device sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 0 topc 1 botc 0 full_metal 1}]
 set invp [device sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 guard 0 topc 0 botc 1 full_metal 1}]
 
@@ -72,6 +74,8 @@ set nfet_bottom(A) -0.345
 set nfet_bottom(B) -0.095
 set pfet_top(A) 0.82
 set pfet_top(B) 0.32
+set nfet_bottom(Z) $nfet_bottom(A)
+set pfet_top(Z) $pfet_top(A)
 set invp_top 0.6
 set invn_top 0.055
 
@@ -110,7 +114,7 @@ proc strap {x net} { lappend ::straps [list $x $net] }
 proc tgate {x type gn gp} { lappend ::gates [list $x $type $gn $gp] }
 
 foreach {x net} {0 fbp 1.5 outp 3 sump 4.5 outp 6 fbp 7.5 vcm} { strap $x $net }
-foreach {x gn gp} {0.75 p2 p2b 2.25 p1e p1eb 3.75 p1e p1eb 5.25 p2 p2b 6.75 p1 p1b} { tgate $x A $gn $gp }
+foreach {x type gn gp} {0.75 A p2 p2b 2.25 A p1e p1eb 3.75 Z p1e p1eb 5.25 A p2 p2b 6.75 A p1 p1b} { tgate $x $type $gn $gp }
 
 set inverters {}
 for {set i 0} {$i < 16} {incr i} {
@@ -134,7 +138,7 @@ foreach {x net} {58.5 busn 60 busp 61.5 busn} { strap $x $net }
 foreach x {57.75 59.25 60.75 62.25} { tgate $x A p2 p2b }
 
 foreach {x net} {112.5 vcm 114 fbn 115.5 outn 117 sumn 118.5 outn 120 fbn} { strap $x $net }
-foreach {x gn gp} {113.25 p1 p1b 114.75 p2 p2b 116.25 p1e p1eb 117.75 p1e p1eb 119.25 p2 p2b} { tgate $x A $gn $gp }
+foreach {x type gn gp} {113.25 A p1 p1b 114.75 A p2 p2b 116.25 Z p1e p1eb 117.75 A p1e p1eb 119.25 A p2 p2b} { tgate $x $type $gn $gp }
 
 # wells and taps
 rect nwell [expr {$band_left - 0.3}] -4.7 [expr {$band_right + 0.3}] 0.55

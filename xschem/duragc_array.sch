@@ -112,12 +112,17 @@ C {lab_pin.sym} 20 120 0 0 {name=l221 lab=sump}
 C {lab_pin.sym} -20 150 0 0 {name=l222 lab=p1e}
 C {lab_pin.sym} 20 180 0 0 {name=l223 lab=outp}
 C {lab_pin.sym} 20 150 0 0 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 150 0 0 {name=MAZPP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 150 0 0 {name=MAZPP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 120 0 0 {name=l231 lab=outp}
 C {lab_pin.sym} 180 150 0 0 {name=l232 lab=p1eb}
 C {lab_pin.sym} 220 180 0 0 {name=l233 lab=sump}
 C {lab_pin.sym} 220 150 0 0 {name=l234 lab=vdd}
-T {autozero, low vt for mid-rail at ss_cold, about 6 kohm there, under the 12 kohm that p1 phase margin allows} 0 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=MAZSP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 120 0 0 {name=ls231 lab=outp}
+C {lab_pin.sym} 280 150 0 0 {name=ls232 lab=p1eb}
+C {lab_pin.sym} 320 180 0 0 {name=ls233 lab=sump}
+C {lab_pin.sym} 320 150 0 0 {name=ls234 lab=vdd}
+T {autozero: the low-vt nmos carries it at mid-rail, and the pmos is split into a low-vt and a standard-vt half. two low-vt halves leak about 3 pA across the 0.5 V of a held full-scale output at ff_hot, while two standard-vt halves leave the p1 loop under 60 degrees at ss_cold} 0 210 0 0 0.2 0.2 {}
 
 T {n side} 1000 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CUN[15:0] model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
@@ -195,11 +200,16 @@ C {lab_pin.sym} 1020 120 0 0 {name=l421 lab=sumn}
 C {lab_pin.sym} 980 150 0 0 {name=l422 lab=p1e}
 C {lab_pin.sym} 1020 180 0 0 {name=l423 lab=outn}
 C {lab_pin.sym} 1020 150 0 0 {name=l424 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 150 0 0 {name=MAZPN L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 150 0 0 {name=MAZPN L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 120 0 0 {name=l431 lab=outn}
 C {lab_pin.sym} 1180 150 0 0 {name=l432 lab=p1eb}
 C {lab_pin.sym} 1220 180 0 0 {name=l433 lab=sumn}
 C {lab_pin.sym} 1220 150 0 0 {name=l434 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 150 0 0 {name=MAZSN L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 120 0 0 {name=ls431 lab=outn}
+C {lab_pin.sym} 1280 150 0 0 {name=ls432 lab=p1eb}
+C {lab_pin.sym} 1320 180 0 0 {name=ls433 lab=sumn}
+C {lab_pin.sym} 1320 150 0 0 {name=ls434 lab=vdd}
 T {as the p side} 1000 210 0 0 0.2 0.2 {}
 
 T {shared} 2000 -760 0 0 0.3 0.3 {}

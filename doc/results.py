@@ -1,0 +1,115 @@
+"""Writes the README's key-parameter and bench tables from the last whole sign-off run."""
+import csv
+import os
+import re
+import sys
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+RUNS = {"duragc": "build/signoff/duragc", "duragc_array": "build/signoff/duragc_array"}
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+KEY_ROWS = [
+    ("Held or detector errors at code 8", "duragc", ["main"], "0", "main"),
+    ("Gain error, worst of 16 codes (%)", "duragc", ["gain"], "2", "gain"),
+    ("Settling error, 1 V step at code 16 (mV)", "duragc", ["settle"], "1", "settle"),
+    ("Droop of the held output at code 16 (mV/ms)", "duragc", ["droop"], "20", "settle"),
+    ("SFDR, 1 Vpp at code 1 (dB)", "duragc", ["sfdr"], "66 min, 72 stretch", "sfdr"),
+    ("Input-referred noise at code 16, estimate (uV)", "duragc", ["noise"], "120", "noise"),
+    ("Power (uW)", "duragc", ["power"], "500 at tt", "main"),
+    ("Offset, mean and 3 sigma of 30 samples (mV)", "duragc", ["offset"], "2, stretch 1", "gain"),
+    ("Gain ratio sigma, worst code, 30 samples (%)", "duragc", [f"ratio_n{code}" for code in range(1, 17)], "0.3", "gain"),
+    ("Phase margin, worst loop (deg)", "duragc", ["stability"], "60 min", "stab"),
+    ("Samples from the supply ramp to a valid output", "duragc", ["startup"], "10", "startup"),
+    ("Comparator trip point against the threshold (mV)", "duragc", ["cmp_trip"], "5", "cmp"),
+    ("Comparator nodes outside the rails (mV)", "duragc", ["cmp_rails"], "0", "cmp"),
+    ("Largest device voltage above vdd (%)", "duragc", ["stress"], "5 at ff_hot", "stress"),
+    ("Array code ratio error, worst code and side (%)", "duragc_array", ["array_ratio"], "0.3", "array"),
+    ("Array p against n, worst code (%)", "duragc_array", ["array_sides"], "0.1", "array"),
+    ("Array area (um2)", "duragc_array", ["array_area"], "reported", "array"),
+]
+
+
+BENCHES = [
+    ("main", "duragc", "Whole channel at code 8: tone, held samples at the threshold plus and minus 20 mV, late code step", "main_tt, main, power"),
+    ("gain", "duragc", "Zero sample at code 16 and one sample at every code, 30 mismatch samples at tt", "gain, offset, ratio_n1 to ratio_n16"),
+    ("settle", "duragc", "1 V steps at code 16 against the same samples held for 25 and 50 us", "settle, droop"),
+    ("sfdr", "duragc", "Code 1, 1 Vpp, coherent 64-sample record", "sfdr, sfdr_stretch"),
+    ("noise", "duragc", ".noise of the sampling and hold configurations, with kT/C", "noise"),
+    ("stab", "duragc", "Loop gain of the p1, p2 and CMFB loops, opamp gain against swing", "stability"),
+    ("startup", "duragc", "Supply ramp from all nodes at 0 V", "startup"),
+    ("stress", "duragc", "Rail-to-rail inputs at ff_hot, every device's VGS, VGD and VDS", "stress"),
+    ("cmp", "duragc", "Comparator with the clock generator's phases: trip point, rails, runt pulses", "cmp_trip, cmp_rails, cmp_runts"),
+    ("dec", "duragc", "Decoder alone through every code", "dec_codes"),
+    ("array", "duragc_array", "Extracted array alone: each code's capacitance against the feedback unit", "array_ratio, array_sides"),
+]
+
+
+def run_seconds(config, bench, corner):
+    """Elapsed time of one single-thread run, from its deck to its log."""
+    folder = os.path.join(ROOT, RUNS[config], "spec", bench, corner)
+    deck, log = os.path.join(folder, "run.sp"), os.path.join(folder, "run.log")
+    if not (os.path.isfile(deck) and os.path.isfile(log)):
+        return ""
+    return f"{os.path.getmtime(log) - os.path.getmtime(deck):.0f}"
+
+
+def bench_table():
+    lines = ["| Bench | Purpose | Rows | tt (s) | ss_cold (s) |", "|---|---|---|---|---|"]
+    for bench, config, purpose, rows in BENCHES:
+        lines.append(f"| {bench} | {purpose} | {rows} | {run_seconds(config, bench, 'tt')} | {run_seconds(config, bench, 'ss_cold')} |")
+    return "\n".join(lines)
+
+
+def read_values(config):
+    path = os.path.join(ROOT, RUNS[config], "spec", "values.csv")
+    if not os.path.isfile(path):
+        sys.exit(f"{path}: no such file; run make check first")
+    with open(path) as handle:
+        return list(csv.DictReader(handle))
+
+
+def number(text):
+    return f"{float(text):.4g}"
+
+
+def key_table(values):
+    lines = ["| Parameter | Limit | tt | ss_cold | ff_hot | Bench, netlist |", "|---|---|---|---|---|---|"]
+    for label, config, rows, limit, bench in KEY_ROWS:
+        chosen = [entry for entry in values[config] if entry["row"] in rows]
+        if not chosen:
+            sys.exit(f"no values for {label}")
+        cells = []
+        for corner in CORNERS:
+            found = [entry for entry in chosen if entry["where"].split(",")[0].strip() == corner]
+            if not found:
+                cells.append("")
+                continue
+            worst = max(found, key=lambda entry: abs(float(entry["value"])))
+            cells.append(number(worst["value"]))
+        if not any(cells):
+            cells[0] = "; ".join(f"{number(entry['value'])} ({entry['where']})" for entry in chosen[:2])
+        netlists = sorted({entry["netlist"] for entry in chosen})
+        lines.append(f"| {label} | {limit} | {' | '.join(cells)} | {bench}, {' and '.join(netlists)} |")
+    return "\n".join(lines)
+
+
+def replace_between(text, name, table):
+    pattern = re.compile(rf"(<!-- {name}: generated by make results -->\n).*?(\n<!-- end of {name} -->)", re.S)
+    if not pattern.search(text):
+        sys.exit(f"README has no {name} markers")
+    return pattern.sub(lambda match: match.group(1) + table + match.group(2), text)
+
+
+def main():
+    values = {config: read_values(config) for config in RUNS}
+    readme = os.path.join(ROOT, "README.md")
+    with open(readme) as handle:
+        text = handle.read()
+    text = replace_between(text, "key parameters", key_table(values))
+    text = replace_between(text, "benches", bench_table())
+    with open(readme, "w") as handle:
+        handle.write(text)
+
+
+if __name__ == "__main__":
+    main()
