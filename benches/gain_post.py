@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import measure  # noqa: E402
 
-WARM = 2
+WARM = 6
 CODES = np.arange(1, 17)
 
 

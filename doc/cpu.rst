@@ -1,7 +1,7 @@
 Simulation cost
 ===============
 
-Every channel bench spends its time in 10 us periods of the whole channel, and about 1,050 such periods run in CI, most of them in the gain bench's 30 mismatch samples. The cost of one period is measured by ``make profile``, which runs the main bench's drive for six periods at tt and prints ngspice's own counts.
+Every channel bench spends its time in 10 us periods of the whole channel, and about 1,190 such periods run in CI, most of them in the gain bench's 30 mismatch samples. The cost of one period is measured by ``make profile``, which runs the main bench's drive for six periods at tt and prints ngspice's own counts.
 
 Profile of a period
 -------------------
@@ -44,4 +44,4 @@ trtol 15 in place of 7                                  -21 %, not adopted, beca
 
 reltol stays at 1e-4 in every bench. Two scratch runs show where the rest of the cost lies: with the decoder's outputs tied to fixed levels a period cost half as much, and with the clock generator also replaced by ideal phases it cost a further 64 % less. The logic that switches twice a period, rather than the analog core, sets the cost.
 
-The gain bench warms up for two periods instead of six (doc/warmup_doubling.rst), which removes 132 of the 759 periods that the gain bench ran in CI.
+A warm-up of two periods instead of six in the gain bench would have removed 132 of its 759 periods in CI, but it left the CMFB unsettled in the mismatch samples (doc/failures/gain-warmup.rst), so the gain bench keeps six.

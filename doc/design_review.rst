@@ -98,4 +98,4 @@ The first cut showed that the output does not hold after p2 ends and that its co
      - With the extracted array in every channel bench, CI grows past the 120-minute limit on 2 cores
      - risks CI by time-out
      - The cost of a period profiled and cut, the extracted array replacing the schematic, each bench's CPU recorded
-     - doc/cpu.rst. A period cost 24.5 s of CPU before and 18.3 s after in one paired run on a loaded machine. The step limit, the decoder and the clock generator gave the cut, the gain bench warms up for 2 periods instead of 6, and device bypass was tried and dropped because it moved SFDR by 8.7 dB (doc/failures/device-bypass.rst)
+     - doc/cpu.rst. A period cost 24.5 s of CPU before and 18.3 s after in one paired run on a loaded machine. The step limit, the decoder and the clock generator gave the cut. Device bypass was tried and dropped because it moved SFDR by 8.7 dB (doc/failures/device-bypass.rst), and a shorter warm-up of the gain bench because it left the CMFB unsettled in the mismatch samples (doc/failures/gain-warmup.rst). The whole CI still needs about twice its CPU budget, and the row stands in signoff/pending

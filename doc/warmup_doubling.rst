@@ -22,4 +22,11 @@ The switched-capacitor CMFB has no DC path, so every transient bench measures on
      - 6 periods
      - err_pct 0.14871, vos_mv 0.00021, r1 to r16 from -0.1487 to -0.1261 %
 
-The longer runs were made with copies of the bench deck and its post script whose warm-up was changed, outside CI. The gain figures move by at most 0.021 % of gain and 0.6 uV of offset, which is far inside a tenth of their margins (0.19 % and 0.19 mV), so the gain bench now warms up for two periods. The settle and sfdr benches have not been checked yet.
+   * - gain, sample 18 of the mismatch run at tt, extracted array
+     - 2 periods
+     - r1 -0.788 %, r16 -0.554 %, vos_mv 0.200
+   * - gain, same sample and netlists
+     - 6 periods
+     - r1 -0.348 %, r16 -0.100 %, vos_mv 0.059
+
+The longer runs were made with copies of the bench deck and its post script whose warm-up was changed, outside CI, and the mismatch sample was rerun from its own deck. At tt without mismatch two periods looked enough, but a mismatch sample starts further from the CMFB's final state, and two periods moved its figures by up to 0.44 % (doc/failures/gain-warmup.rst). The gain bench therefore warms up for six periods. The settle and sfdr benches have not been checked yet.
