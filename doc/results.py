@@ -7,6 +7,7 @@ import sys
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 RUNS = {"duragc": "build/signoff/duragc", "duragc_array": "build/signoff/duragc_array"}
 CORNERS = ("tt", "ss_cold", "ff_hot")
+NETLISTS = {"duragc": "extracted array, other cells schematic", "duragc_array": "extracted layout"}
 
 KEY_ROWS = [
     ("Held or detector errors at code 8", "duragc", ["main"], "0", "main"),
@@ -54,9 +55,10 @@ def run_seconds(config, bench, corner):
 
 
 def bench_table():
-    lines = ["| Bench | Purpose | Rows | tt (s) | ss_cold (s) |", "|---|---|---|---|---|"]
+    lines = ["| Bench | Purpose | Rows | tt (s) | ss_cold (s) | ff_hot (s) |", "|---|---|---|---|---|---|"]
     for bench, config, purpose, rows in BENCHES:
-        lines.append(f"| {bench} | {purpose} | {rows} | {run_seconds(config, bench, 'tt')} | {run_seconds(config, bench, 'ss_cold')} |")
+        times = " | ".join(run_seconds(config, bench, corner) for corner in CORNERS)
+        lines.append(f"| {bench} | {purpose} | {rows} | {times} |")
     return "\n".join(lines)
 
 
@@ -69,7 +71,8 @@ def read_values(config):
 
 
 def number(text):
-    return f"{float(text):.4g}"
+    value = float(text)
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
 def key_table(values):
@@ -86,10 +89,16 @@ def key_table(values):
                 continue
             worst = max(found, key=lambda entry: abs(float(entry["value"])))
             cells.append(number(worst["value"]))
-        if not any(cells):
-            cells[0] = "; ".join(f"{number(entry['value'])} ({entry['where']})" for entry in chosen[:2])
-        netlists = sorted({entry["netlist"] for entry in chosen})
-        lines.append(f"| {label} | {limit} | {' | '.join(cells)} | {bench}, {' and '.join(netlists)} |")
+        sampled = [entry for entry in chosen if "samples" in entry["where"]]
+        if sampled and len(rows) == 1:
+            spread = sorted(float(entry["value"]) for entry in sampled)
+            cells[0] = f"{spread[0]:.3g} to {spread[-1]:.3g}"
+        elif sampled:
+            worst = max(sampled, key=lambda entry: float(entry["value"]))
+            cells[0] = f"{number(worst['value'])} ({worst['row'].replace('ratio_n', 'code ')})"
+        elif not any(cells):
+            cells[0] = number(chosen[0]["value"])
+        lines.append(f"| {label} | {limit} | {' | '.join(cells)} | {bench}, {NETLISTS[config]} |")
     return "\n".join(lines)
 
 

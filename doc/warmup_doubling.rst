@@ -28,5 +28,11 @@ The switched-capacitor CMFB has no DC path, so every transient bench measures on
    * - gain, same sample and netlists
      - 6 periods
      - r1 -0.348 %, r16 -0.100 %, vos_mv 0.059
+   * - gain, same sample and netlists
+     - 12 periods
+     - r1 -0.279 %, r16 -0.128 %, vos_mv 0.069
+   * - settle, tt, extracted array
+     - 12 periods
+     - err_mv 0.0043, droop 0.042 mV/ms
 
-The longer runs were made with copies of the bench deck and its post script whose warm-up was changed, outside CI, and the mismatch sample was rerun from its own deck. At tt without mismatch two periods looked enough, but a mismatch sample starts further from the CMFB's final state, and two periods moved its figures by up to 0.44 % (doc/failures/gain-warmup.rst). The gain bench therefore warms up for six periods. The settle and sfdr benches have not been checked yet.
+The longer runs were made with copies of the bench deck and its post script whose warm-up was changed, outside CI, and the mismatch sample was rerun from its own deck. At tt without mismatch two periods looked enough, but a mismatch sample starts further from the CMFB's final state, and two periods moved its figures by up to 0.44 % (doc/failures/gain-warmup.rst). The gain bench therefore warms up for six periods again, but doubling that to twelve still moved r1 of that sample by 0.069 %, which is more than a tenth of the ratio row's margin, so the gain bench's warm-up is not settled yet. The settle bench with its warm-up doubled is compared with its six-period figures in the README. The sfdr bench with its warm-up doubled was stopped by the 30-minute time-out of a scratch configuration on a loaded machine and has no record.
