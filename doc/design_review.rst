@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The 67-period SFDR record at reltol 1e-5 takes 10 to 34 minutes a corner, and all benches need more CPU than CI has
      - risks sfdr by time-out, and CI
      - SFDR at reltol 1e-4 in CI, the gain bench cut to one zero sample plus one sample per code, cycle cost measured first
-     - The first clock generator cost 13 s of CPU per period and was replaced (doc/failures/clkgen-cpu.rst). A channel period then cost about 8 s of CPU at tt alone with a 20 ns step limit, and 11 to 12 s at tt and ss_cold with a 50 ns limit while eight runs shared the machine. The SFDR record takes 14 to 16 minutes a corner, over the 5 minute aim. make sfdr-reltol reruns it at 1e-5 and 5e-6 but has not been run yet (signoff/pending)
+     - The first clock generator cost 13 s of CPU per period and was replaced (doc/failures/clkgen-cpu.rst). A channel period then cost about 8 s of CPU at tt alone with a 20 ns step limit, and 11 to 12 s at tt and ss_cold with a 50 ns limit while eight runs shared the machine. The SFDR record takes 14 to 16 minutes a corner, over the 5 minute aim. make sfdr-reltol gave 97.15 dB at both 1e-5 and 5e-6 at tt (doc/records/sfdr_reltol.txt, extracted array with both autozero PMOS fingers standard-VT, one revision before the present one), against 86.3 dB at the CI's 1e-4, so the CI figure is limited by the simulator's accuracy and is conservative
    * - 5
      - The switched-capacitor CMFB has no DC path, so after 3 periods 30 to 51 % of its error remains
      - risks sfdr, offset, gain, main
