@@ -123,12 +123,7 @@ def main():
         saturated_errors += int(np.sum(decisions[last] != (inputs[last] > thresholds[last])))
         runt_count += runts(time, trip, samples[WARM:], vdd)
 
-    text = ""
-    for name in ("cells.spice", "run.sp"):
-        path = os.path.join(folder, name)
-        if not os.path.isfile(path):
-            raise measure.MeasureError(f"{path}: no such file")
-        text += open(path).read() + "\n"
+    text = measure.netlist_text(folder)
     extremes = read_extremes(os.path.join(folder, "run.log"))
     nodes = comparator_nodes(text, CELL, PATH) + list(OUTPUTS)
     sampling = [f"{PATH}.{name}" for name in ("lp", "ln", "ap", "an")]

@@ -8,21 +8,10 @@ TOP = "xdut"
 LIMIT = 1.05
 
 
-def netlist_text(folder):
-    """The run's deck, in which signoff has placed the levels above the cells, and the cells."""
-    text = ""
-    for name in ("cells.spice", "run.sp"):
-        path = os.path.join(folder, name)
-        if not os.path.isfile(path):
-            raise measure.MeasureError(f"{path}: no such file")
-        text += open(path).read() + "\n"
-    return text
-
-
 def main():
     folder = measure.run_folder()
     vdd = measure.environment_vdd()
-    text = netlist_text(folder)
+    text = measure.netlist_text(folder)
     top = [line for line in stress.logical_lines(text) if line.split()[0] == TOP]
     if len(top) != 1:
         raise measure.MeasureError(f"expected one {TOP} line in the deck")

@@ -97,6 +97,17 @@ def run_folder():
     return folder
 
 
+def netlist_text(folder):
+    """The run's deck, in which signoff has placed the levels above the cells, and the cells."""
+    text = ""
+    for name in ("cells.spice", "run.sp"):
+        path = os.path.join(folder, name)
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: no such file")
+        text += open(path).read() + "\n"
+    return text
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

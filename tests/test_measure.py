@@ -82,3 +82,16 @@ def test_held_samples_without_phases_fail():
     table["v(xdut.p2)"] = np.zeros_like(table["time"])
     with pytest.raises(measure.MeasureError):
         measure.held_samples(table, VDD)
+
+
+def test_netlist_text_joins_cells_and_deck(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt cell a b\n.ends\n")
+    (tmp_path / "run.sp").write_text("title\nxdut a b cell\n")
+    text = measure.netlist_text(str(tmp_path))
+    assert text.index(".subckt cell") < text.index("xdut a b cell")
+
+
+def test_netlist_text_without_the_deck_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt cell a b\n.ends\n")
+    with pytest.raises(measure.MeasureError):
+        measure.netlist_text(str(tmp_path))
