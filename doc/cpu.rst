@@ -42,6 +42,8 @@ trtol 15 in place of 7                                  -21 %, not adopted, beca
                                                         truncation error that reltol bounds
 ======================================================  ==========================================
 
+The last whole CI run on a clean clone (``bash .ci/run`` under ``/usr/bin/time``) needed 19,375 CPU-seconds of user time and 48 minutes on eight cores, two record runs sharing the machine for its first 35 minutes. An earlier whole run with the gain bench warmed up for two periods needed 21,478 CPU-seconds. Both are about twice the budget of 10,000 CPU-seconds, and the gain bench's 30 mismatch samples are half of the total.
+
 reltol stays at 1e-4 in every bench. Two scratch runs show where the rest of the cost lies: with the decoder's outputs tied to fixed levels a period cost half as much, and with the clock generator also replaced by ideal phases it cost a further 64 % less. The logic that switches twice a period, rather than the analog core, sets the cost.
 
 A warm-up of two periods instead of six in the gain bench would have removed 132 of its 759 periods in CI, but it left the CMFB unsettled in the mismatch samples (doc/failures/gain-warmup.rst), so the gain bench keeps six.

@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - At ff_hot the boosted gate reaches 3.0 to 3.8 V against the substrate, and a single pull-down cascode sees about 2.3 V
      - costs margin (reliability)
      - Rule per device for VGS, VGD and VDS, the main switch's gate to bulk excepted, pull-down cascode as a stack of two
-     - stress bench at ff_hot, the project's own row, now with 1 ns edges, both phases and thresholds of 0.5 and 0.8 V. The bootstrapped switch's devices stay at or below 2.04 V in its own bench. In the first cut 44 devices passed 2.08 V, 18 of them in the comparator's boosted tail (2.48 V). With the rebuilt comparator, the decoder's RC register clock, the PMOS-only CMFB refresh switches and the extracted array, 121 of 523 devices pass 2.08 V (worst 2.30 V, 16.1 % over), 89 of them array switches whose bottom plates and summing nodes are driven past the rails by rail-to-rail input steps in sampling. The row stays in signoff/pending (doc/failures/stress-summing-node-overload.rst)
+     - stress bench at ff_hot, the project's own row, now with 1 ns edges, both phases and thresholds of 0.5 and 0.8 V. The bootstrapped switch's devices stay at or below 2.04 V in its own bench. In the first cut 44 devices passed 2.08 V, 18 of them in the comparator's boosted tail (2.48 V). With the rebuilt comparator, the decoder's RC register clock, the PMOS-only CMFB refresh switches and the extracted array, 121 of 523 devices pass 2.08 V (worst 2.30 V, 16.4 % over), 89 of them array switches whose bottom plates and summing nodes are driven past the rails by rail-to-rail input steps in sampling. The row stays in signoff/pending (doc/failures/stress-summing-node-overload.rst)
    * - 10
      - An asymmetric waveform with held peaks of +0.45 V and -1.2 V never trips
      - costs margin, no row
@@ -93,9 +93,9 @@ The first cut showed that the output does not hold after p2 ends and that its co
      - A settling reference read 45 us after the normal sample absorbs 0.9 mV of droop
      - risks settle at ff_hot
      - Reference from holds of 25 us and 50 us extrapolated back to the end of the normal hold, droop reported as its own row
-     - settle bench at every corner (schematic): settling error 0.0026, 0.0123 and 0.0021 mV, droop 0.024, 0.147 and 4.60 mV/ms at tt, ss_cold and ff_hot against a row of 20 mV/ms. The droop at ff_hot comes from the off PMOS of the autozero switch (doc/failures/settle-reference-droop.rst)
+     - settle bench at every corner (extracted array): settling error 0.0084, 0.0134 and 0.0079 mV, droop 0.039, 0.141 and 15.9 mV/ms at tt, ss_cold and ff_hot against a row of 20 mV/ms. The droop at ff_hot comes from the off PMOS of the autozero switch, which is now half standard-VT (doc/failures/settle-reference-droop.rst, doc/failures/autozero-leakage.rst)
    * - 14
      - With the extracted array in every channel bench, CI grows past the 120-minute limit on 2 cores
      - risks CI by time-out
      - The cost of a period profiled and cut, the extracted array replacing the schematic, each bench's CPU recorded
-     - doc/cpu.rst. A period cost 24.5 s of CPU before and 18.3 s after in one paired run on a loaded machine. The step limit, the decoder and the clock generator gave the cut. Device bypass was tried and dropped because it moved SFDR by 8.7 dB (doc/failures/device-bypass.rst), and a shorter warm-up of the gain bench because it left the CMFB unsettled in the mismatch samples (doc/failures/gain-warmup.rst). The whole CI still needs about twice its CPU budget, and the row stands in signoff/pending
+     - doc/cpu.rst. A period cost 24.5 s of CPU before and 18.3 s after in one paired run on a loaded machine. The step limit, the decoder and the clock generator gave the cut. Device bypass was tried and dropped because it moved SFDR by 8.7 dB (doc/failures/device-bypass.rst), and a shorter warm-up of the gain bench because it left the CMFB unsettled in the mismatch samples (doc/failures/gain-warmup.rst). The last whole CI run needed 19,375 CPU-seconds, about twice the budget, and the item stands in signoff/pending
