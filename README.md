@@ -41,7 +41,7 @@ The figures come from the last whole sign-off run (`make check`), in which every
 
 In the sampling phase p1 the opamp is in unity gain with each output on the summing node that it controls, so its offset is stored on the summing nodes while the bottom plates of the N selected 200 fF units track the input through a bootstrapped switch. The early phase p1e opens the autozero switches first (bottom-plate sampling). In the hold phase p2 the two input buses are shorted together, the differential charge moves onto the 200 fF feedback unit, and the output holds N times the sample until p2 ends.
 
-The comparator samples the held output onto its own two 200 fF capacitors during p2, with their latch-side plates on vcm until p2e falls just before p2. After p2 the phase pth drives the output-side plates to vthp and vthn, so that each latch-side node moves by about 0.6 (vth - vout), and the StrongARM fires with the strobe one delay stage later, early in p1. An SR latch holds trip until the next strobe. trip is 1 when voutp - voutn exceeds vthp - vthn. Detection is half-wave.
+The comparator samples the held output onto its own two 200 fF capacitors during p2, with their latch-side plates on vcm until p2e falls, one delay stage before p2. After p2 the phase pth drives the output-side plates to vthp and vthn, so that each latch-side node moves by about 0.6 (vth - vout), and the StrongARM fires with the strobe one delay stage later, early in p1. An SR latch holds trip until the next strobe. trip is 1 when voutp - voutn exceeds vthp - vthn. Detection is half-wave.
 
 The code k is registered on the rising edge of p1 and decoded to 15 thermometer select lines. It must be stable from 20 ns before that edge to 5 ns after it.
 
