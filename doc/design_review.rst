@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - SFDR at code 1 with 74 dB of opamp gain and 30 % droop over 0.25 V per side gives HD3 of -67 to -71 dBc, worst at 85 C and 1.62 V
      - risks sfdr, loses the stretch row
      - 74 dB or more at the swing edges with at most 10 % droop, sized at the 85 C, 1.62 V crossing
-     - stab bench (a25_db, droop_pct) and sfdr bench at every corner. The opamp gives 78.1 to 79.0 dB at 0.25 V per side with 8 to 10.5 % droop, and SFDR is 87.6 dB at worst (ss_cold). A hand-run sweep of a SPICE copy of the opamp with the same sizes at the 85 C, 1.62 V crossing gave 74.1 dB at the edges with 14 % droop at all three process corners, so the droop target is missed there. That sweep is not part of CI and the crossings stand in signoff/pending
+     - stab bench (a25_db, droop_pct) and sfdr bench at every corner. The opamp gives 78.1 to 79.0 dB at 0.25 V per side with 8 to 10.5 % droop, and SFDR is 87.6 dB at worst (ss_cold). A hand-run sweep of a SPICE copy of the opamp with the same sizes at the 85 C, 1.62 V crossing gave 74.1 dB at the edges with 14 % droop at all three process corners, so the droop target is missed there. That sweep is not part of CI. make crossings (doc/records/crossings.md) now runs the sfdr bench at ff, 1.62 V, 85 C on the extracted array: 89.4 dB, with the stab bench there showing 76.0 dB at 0.25 V per side and 17.5 % droop, so SFDR holds although the droop target of the plan is missed
    * - 2
      - The noise budget left out the folded cascode's loads, which take the total to 110 to 125 uV at ff_hot
      - blocks noise
