@@ -37,6 +37,8 @@ The figures come from the last whole sign-off run (`make check`), in which every
 | Array area (um2) | reported | 19602 |  |  | array, extracted layout |
 <!-- end of key parameters -->
 
+The SFDR figures are limited by the simulator at the CI's reltol of 1e-4. The same record at tt gives 97.15 dB at both 1e-5 and 5e-6 (doc/records/sfdr_reltol.txt). The runs at the crossings of the specification's ranges are in doc/records/crossings.md.
+
 ## Operation
 
 In the sampling phase p1 the opamp is in unity gain with each output on the summing node that it controls, so its offset is stored on the summing nodes while the bottom plates of the N selected 200 fF units track the input through a bootstrapped switch. The early phase p1e opens the autozero switches first (bottom-plate sampling). In the hold phase p2 the two input buses are shorted together, the differential charge moves onto the 200 fF feedback unit, and the output holds N times the sample until p2 ends.
@@ -79,7 +81,8 @@ The times are the elapsed seconds of one single-thread run in the last whole CI 
 | `make check` | builds the netlists from the xschem sources and the array's GDS, runs pytest and the whole sign-off of both configurations, and prints signoff/pending (this is what CI runs) |
 | `make layout`, `make picture` | build the array's GDS into build/layout, and render doc/duragc_array.png from it |
 | `make profile` | runs six channel periods at tt and prints the cost of a period |
-| `make sfdr-reltol`, `make crossings`, `make mismatch-corners` | the records made outside CI, written under doc/ |
+| `make sfdr-reltol`, `make crossings`, `make mismatch-corners` | the records made outside CI, written under doc/records |
+| `make results` | writes the two tables of this page from the last `make check` |
 
 ## Tools
 
