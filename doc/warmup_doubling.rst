@@ -37,5 +37,11 @@ The switched-capacitor CMFB has no DC path, so every transient bench measures on
    * - settle, tt, same netlists
      - 12 periods
      - err_mv 0.0043, droop 0.042 mV/ms
+   * - sfdr, tt, extracted array
+     - 6 periods
+     - sfdr_db 83.131
+   * - sfdr, tt, same netlists
+     - 12 periods
+     - sfdr_db 83.133
 
-The longer runs were made with copies of the bench deck and its post script whose warm-up was changed, outside CI, and the mismatch sample was rerun from its own deck. At tt without mismatch two periods looked enough, but a mismatch sample starts further from the CMFB's final state, and two periods moved its figures by up to 0.44 % (doc/failures/gain-warmup.rst). The gain bench therefore warms up for six periods again, but doubling that to twelve still moved r1 of that sample by 0.069 %, which is more than a tenth of the ratio row's margin, so the gain bench's warm-up is not settled yet. The settle bench's figures move by 0.004 mV and 0.003 mV/ms with its warm-up doubled, far inside a tenth of their margins. The sfdr bench with its warm-up doubled was stopped by the 30-minute time-out of a scratch configuration on a loaded machine and has no record.
+The longer runs were made with copies of the bench deck and its post script whose warm-up was changed, outside CI, and the mismatch sample was rerun from its own deck. At tt without mismatch two periods looked enough, but a mismatch sample starts further from the CMFB's final state, and two periods moved its figures by up to 0.44 % (doc/failures/gain-warmup.rst). The gain bench therefore warms up for six periods again, but doubling that to twelve still moved r1 of that sample by 0.069 %, which is more than a tenth of the ratio row's margin, so the gain bench's warm-up is not settled yet. The settle bench's figures move by 0.004 mV and 0.003 mV/ms with its warm-up doubled, far inside a tenth of their margins. The sfdr bench moves by 0.002 dB with its warm-up doubled.
