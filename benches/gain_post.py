@@ -6,7 +6,6 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import measure  # noqa: E402
 
-WARM = 6
 CODES = np.arange(1, 17)
 
 
@@ -23,11 +22,12 @@ def gains(held, source, zero_index):
 
 def main():
     vdd = measure.environment_vdd()
+    warm = int(measure.deck_parameter(measure.run_folder(), "warm"))
     table = measure.read_wrdata(os.path.join(measure.run_folder(), "gain.dat"))
     time = measure.column(table, "time")
     sampled_at, _, held = measure.held_samples(table, vdd)
     source = measure.value_at(time, measure.column(table, "v(sig)"), sampled_at)
-    gain, offset = gains(held, source, WARM)
+    gain, offset = gains(held, source, warm)
     ratio_pct = 100 * (gain / CODES - 1)
     figures = {"err_pct": np.abs(ratio_pct).max(), "vos_mv": 1e3 * offset}
     figures.update({f"r{code}": ratio for code, ratio in zip(CODES, ratio_pct)})

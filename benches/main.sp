@@ -1,7 +1,7 @@
 duragc main function: code 8 tone, detector at vth +/- 20 mV, late code step
 .include $ROOT/netlist/duragc_chan.spice
 
-.param per=10u t0=100n warm=8 ntone=20 ndc=4 nstep=3
+.param per=10u t0=100n warm=4 ntone=20 ndc=4 nstep=3
 .param vth=0.4 gain=8 apk={0.6/gain} ftone={3/(20*per)}
 .param ttone={t0+warm*per} tdc={ttone+ntone*per} tstep={tdc+ndc*per}
 .param tend={tstep+(nstep+1)*per}

@@ -6,7 +6,6 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import measure  # noqa: E402
 
-WARM = 8
 NTONE = 20
 NDC = 4
 GAIN_BEFORE, GAIN_AFTER = 8, 9
@@ -27,13 +26,14 @@ def judge(sampled_input, held, expected_gain, trip, vth, vdd):
 
 def main():
     vdd = measure.environment_vdd()
+    warm = int(measure.deck_parameter(measure.run_folder(), "warm"))
     table = measure.read_wrdata(os.path.join(measure.run_folder(), "main.dat"))
     time = measure.column(table, "time")
     sampled_at, held_at, held = measure.held_samples(table, vdd)
     count = NTONE + NDC + 3
-    if held.size < WARM + count:
-        raise measure.MeasureError(f"{held.size} held samples, expected {WARM + count}")
-    sampled_at, held_at, held = sampled_at[WARM:WARM + count], held_at[WARM:WARM + count], held[WARM:WARM + count]
+    if held.size < warm + count:
+        raise measure.MeasureError(f"{held.size} held samples, expected {warm + count}")
+    sampled_at, held_at, held = sampled_at[warm:warm + count], held_at[warm:warm + count], held[warm:warm + count]
 
     sampled_input = measure.value_at(time, measure.column(table, "v(sig)"), sampled_at)
     gains = np.full(count, GAIN_BEFORE, dtype=float)

@@ -6,7 +6,6 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import measure  # noqa: E402
 
-WARM = 6
 RECORD = 64
 TONE_BIN = 7
 
@@ -30,11 +29,12 @@ def spectrum_figures(samples, tone_bin):
 
 def main():
     vdd = measure.environment_vdd()
+    warm = int(measure.deck_parameter(measure.run_folder(), "warm"))
     table = measure.read_wrdata(os.path.join(measure.run_folder(), "sfdr.dat"))
     _, _, held = measure.held_samples(table, vdd)
-    if held.size < WARM + RECORD:
-        raise measure.MeasureError(f"{held.size} held samples, expected {WARM + RECORD}")
-    sfdr, spur_bin, amplitude = spectrum_figures(held[WARM:WARM + RECORD], TONE_BIN)
+    if held.size < warm + RECORD:
+        raise measure.MeasureError(f"{held.size} held samples, expected {warm + RECORD}")
+    sfdr, spur_bin, amplitude = spectrum_figures(held[warm:warm + RECORD], TONE_BIN)
     measure.report({"sfdr_db": sfdr, "spur_bin": spur_bin, "amplitude_v": amplitude})
 
 

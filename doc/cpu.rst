@@ -42,8 +42,36 @@ trtol 15 in place of 7                                  -21 %, not adopted, beca
                                                         truncation error that reltol bounds
 ======================================================  ==========================================
 
-The last whole CI run on a clean clone (``bash .ci/run`` under ``/usr/bin/time``) needed 19,375 CPU-seconds of user time and 48 minutes on eight cores, two record runs sharing the machine for its first 35 minutes. An earlier whole run with the gain bench warmed up for two periods needed 21,478 CPU-seconds. Both are about twice the budget of 10,000 CPU-seconds, and the gain bench's 30 mismatch samples are half of the total.
+Where a period's time goes
+--------------------------
 
-reltol stays at 1e-4 in every bench. Two scratch runs show where the rest of the cost lies: with the decoder's outputs tied to fixed levels a period cost half as much, and with the clock generator also replaced by ideal phases it cost a further 64 % less. The logic that switches twice a period, rather than the analog core, sets the cost.
+``make profile`` on an otherwise idle machine gives 8.9 s of CPU a period at tt, with 408 time points, 2,400 iterations and 25.5 % of the steps rejected. The channel has 565 transistors and 3,031 circuit equations. The kit's transistor models use a body resistance network and drain and source resistances, so each transistor adds five internal nodes, and device evaluation is about two thirds of the time. Raising itl4 from 10 to 20 or 40 leaves every count unchanged, so the rejected steps come from the truncation error and not from failed Newton iterations.
 
-A warm-up of two periods instead of six in the gain bench would have removed 132 of its 759 periods in CI, but it left the CMFB unsettled in the mismatch samples (doc/failures/gain-warmup.rst), so the gain bench keeps six.
+A scratch copy of the profile deck, run for four periods with three or four copies at a time, gave these counts against an unchanged copy started with it:
+
+================================================  ==============================================
+Change in the scratch copy                         Effect
+================================================  ==============================================
+Every clock generator output an ideal 0.3 ns       iterations -33 %, rejected steps 542 to 231,
+edge at the measured time                          CPU -37 %
+Only the three delay stages ideal, the kit         iterations -5 %
+drivers kept
+Phase drivers inv_4 in place of inv_2              CPU +18 %, iterations +6 %
+Phase drivers inv_1 in place of inv_2              CPU +11 %, iterations +12 %
+Decoder replaced by fixed select levels            CPU -47 %, iterations +5 %
+Decoder gates removed, select lines fixed         CPU -9 %
+Decoder registers removed, their outputs fixed     CPU -18 %
+Bench's kit buffers replaced by 100 Ohm            no gain
+Comparator removed                                 no gain
+Junction areas on every kit-cell transistor        no gain
+================================================  ==============================================
+
+A chain of 100 kit inverters and one of 100 inverters drawn from the same transistors with junction areas cost the same per iteration, so the kit cells are dear only by their count. The phase drivers' real edges, which staggers each phase and its complement by a gate delay, cost a third of the iterations, and neither a stronger nor a weaker driver is cheaper. The decoder is a third of the transistors. Its registers and thermometer decode are already the smallest the plan's kit cells allow (four dfxtp_1 and 15 one-stage gates), so the cost of a period stays near 9 s on this machine, against the 5 s asked for.
+
+The same four-period copy took 29 s alone, about 42 s with four copies at once and about 52 s with eight, so on this machine the user CPU of a run grows by about three quarters when eight runs share the eight cores, as they do in CI.
+
+Fewer periods
+-------------
+
+The rest of the saving has to come from the number of periods. The gain bench's mismatch samples needed six warm-up periods because the CMFB settled slowly from the operating point (doc/failures/cmfb-slow-warm-up.rst). With the refresh capacitors made six times the sense capacitors, the gain and main benches warm up for four periods, checked against eight (doc/warmup_doubling.rst). That removes 66 periods of the gain bench's 33 runs and 12 of the main bench's three.
+

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -106,6 +107,20 @@ def netlist_text(folder):
             raise MeasureError(f"{path}: no such file")
         text += open(path).read() + "\n"
     return text
+
+
+def deck_parameter(folder, name):
+    """A number set on a .param line of the run's deck, such as the warm-up its post script skips."""
+    path = os.path.join(folder, "run.sp")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    found = []
+    for line in open(path):
+        if line.lower().startswith(".param"):
+            found += re.findall(rf"(?<![\w.]){re.escape(name)}\s*=\s*([-+0-9.eE]+)(?=\s|$)", line)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} numeric settings of {name}, expected one")
+    return float(found[0])
 
 
 def report(figures):

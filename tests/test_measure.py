@@ -95,3 +95,16 @@ def test_netlist_text_without_the_deck_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(".subckt cell a b\n.ends\n")
     with pytest.raises(measure.MeasureError):
         measure.netlist_text(str(tmp_path))
+
+
+def test_deck_parameter_reads_the_warm_up(tmp_path):
+    (tmp_path / "run.sp").write_text("title\n.param per=10u t0=100n warm=4 ntone=20\n.param nwarm=1\n")
+    assert measure.deck_parameter(str(tmp_path), "warm") == 4
+
+
+def test_deck_parameter_missing_or_twice_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("title\n.param warm=4\n.param warm=8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.deck_parameter(str(tmp_path), "warm")
+    with pytest.raises(measure.MeasureError):
+        measure.deck_parameter(str(tmp_path), "ntone")

@@ -27,12 +27,12 @@ C {lab_pin.sym} 300 -430 0 0 {name=l201 lab=vcmfb}
 C {lab_pin.sym} 300 -370 0 0 {name=l202 lab=outn}
 T {matches C1} 320 -420 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C3 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C3 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=l301 lab=ap}
 C {lab_pin.sym} 600 -370 0 0 {name=l302 lab=bp}
-T {refresh cap, 200 fF, twice the sense cap so about 40 % of a cm error goes each period} 620 -420 0 0 0.2 0.2 {}
+T {refresh cap, 600 fF, six times the sense cap, so a cm error shrinks about sevenfold each period and the mismatch samples settle inside the warm-up} 620 -420 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=C4 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=C4 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 0 {name=l401 lab=an}
 C {lab_pin.sym} 900 -370 0 0 {name=l402 lab=bn}
 T {matches C3} 920 -420 0 0 0.2 0.2 {}
