@@ -75,3 +75,8 @@ Fewer periods
 
 The rest of the saving has to come from the number of periods. The gain bench's mismatch samples needed six warm-up periods because the CMFB settled slowly from the operating point (doc/failures/cmfb-slow-warm-up.rst). With the refresh capacitors made six times the sense capacitors, the gain and main benches warm up for four periods, checked against eight (doc/warmup_doubling.rst). That removes 66 periods of the gain bench's 33 runs and 12 of the main bench's three.
 
+Tolerances
+----------
+
+reltol stays at 1e-4 and trtol at its default of 7 in every bench. At these settings the simulator now and then crosses a clock edge in steps too long for it, which leaves an error of up to about 1 mV in one held sample (doc/failures/edge-step-error.rst). trtol = 1 removed it in the one run where it was traced, at 51 % more CPU, which the budget cannot carry.
+

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - SFDR at code 1 with 74 dB of opamp gain and 30 % droop over 0.25 V per side gives HD3 of -67 to -71 dBc, worst at 85 C and 1.62 V
      - risks sfdr, loses the stretch row
      - 74 dB or more at the swing edges with at most 10 % droop, sized at the 85 C, 1.62 V crossing
-     - stab bench (a25_db, droop_pct) and sfdr bench at every corner. The opamp gives 78.1 to 79.0 dB at 0.25 V per side with 8 to 10.5 % droop, and SFDR is 87.6 dB at worst (ss_cold). A hand-run sweep of a SPICE copy of the opamp with the same sizes at the 85 C, 1.62 V crossing gave 74.1 dB at the edges with 14 % droop at all three process corners, so the droop target is missed there. That sweep is not part of CI. make crossings (doc/records/crossings.md) now runs the sfdr bench at ff, 1.62 V, 85 C on the extracted array: 89.4 dB, with the stab bench there showing 76.0 dB at 0.25 V per side and 17.5 % droop, so SFDR holds although the droop target of the plan is missed
+     - stab bench (a25_db, droop_pct) and sfdr bench at every corner. The opamp gives 78.1 to 79.0 dB at 0.25 V per side with 8 to 10.5 % droop, and SFDR is 87.6 dB at worst (ss_cold). A hand-run sweep of a SPICE copy of the opamp with the same sizes at the 85 C, 1.62 V crossing gave 74.1 dB at the edges with 14 % droop at all three process corners, so the droop target is missed there. That sweep is not part of CI. make crossings (doc/records/crossings.md) now runs the sfdr bench at ff, 1.62 V, 85 C on the extracted array: 83.1 dB (89.4 dB one CMFB revision earlier; one of the 64 held samples is 0.40 mV off a fitted sine with two harmonics and the rest within 0.16 mV, the simulator's step error of doc/failures/edge-step-error.rst), with the stab bench there showing 76.0 dB at 0.25 V per side and 17.5 % droop, so SFDR holds although the droop target of the plan is missed
    * - 2
      - The noise budget left out the folded cascode's loads, which take the total to 110 to 125 uV at ff_hot
      - blocks noise
@@ -31,12 +31,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The 67-period SFDR record at reltol 1e-5 takes 10 to 34 minutes a corner, and all benches need more CPU than CI has
      - risks sfdr by time-out, and CI
      - SFDR at reltol 1e-4 in CI, the gain bench cut to one zero sample plus one sample per code, cycle cost measured first
-     - The first clock generator cost 13 s of CPU per period and was replaced (doc/failures/clkgen-cpu.rst). A channel period then cost about 8 s of CPU at tt alone with a 20 ns step limit, and 11 to 12 s at tt and ss_cold with a 50 ns limit while eight runs shared the machine. The SFDR record takes 14 to 16 minutes a corner, over the 5 minute aim. make sfdr-reltol gave 97.15 dB at both 1e-5 and 5e-6 at tt (doc/records/sfdr_reltol.txt, extracted array with both autozero PMOS fingers standard-VT, one revision before the present one), against 86.3 dB at the CI's 1e-4, so the CI figure is limited by the simulator's accuracy and is conservative
+     - The first clock generator cost 13 s of CPU per period and was replaced (doc/failures/clkgen-cpu.rst). A channel period then cost about 8 s of CPU at tt alone with a 20 ns step limit, and 11 to 12 s at tt and ss_cold with a 50 ns limit while eight runs shared the machine. The SFDR record takes 14 to 16 minutes a corner, over the 5 minute aim. make sfdr-reltol gave 97.15 dB at both 1e-5 and 5e-6 at tt (doc/records/sfdr_reltol.txt, extracted array with both autozero PMOS fingers standard-VT, one revision before the present one), against 86.3 dB at the CI's 1e-4, so the CI figure is limited by the simulator's accuracy and is conservative. At 1e-4 a single held sample with a step error at a clock edge sets the spur (doc/failures/edge-step-error.rst)
    * - 5
      - The switched-capacitor CMFB has no DC path, so after 3 periods 30 to 51 % of its error remains
      - risks sfdr, offset, gain, main
      - Measure only after the warm-up that the start-up bench shows, check once that doubling it moves nothing
-     - startup bench: the output is valid from the second sample at every corner. The transient benches warm up for 6 to 8 periods. The doubling check has not been run yet (signoff/pending)
+     - startup bench: the output is valid from the second sample at every corner. In the mismatch samples, however, the output common mode took about nine periods to settle, which moved the gain bench's ratios when its warm-up was doubled. With the CMFB's refresh capacitors raised to six times its sense capacitors (doc/failures/cmfb-slow-warm-up.rst), the gain and main benches warm up for four periods and the settle and sfdr benches for six, and each warm-up moved no figure when doubled (doc/warmup_doubling.rst)
    * - 6
      - The main bench never came near the threshold, and kickback on a reference behind 1 kOhm moves the trip point by about 10 mV
      - risks main

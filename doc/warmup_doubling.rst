@@ -1,47 +1,34 @@
 Warm-up doubling
 ================
 
-The switched-capacitor CMFB has no DC path, so every transient bench measures only after some warm-up periods. Each bench's warm-up is checked once against a run with it doubled or more.
+The switched-capacitor CMFB has no DC path, so every transient bench starts from an operating point whose output common mode is far from its final value, and measures only after some warm-up periods. Each bench's warm-up is checked against a run with it doubled. The gain, main and sfdr post scripts read the warm-up from the deck's ``warm`` parameter, so a doubled run needs only a copy of the deck.
+
+Present design
+--------------
+
+The CMFB's refresh capacitors are six times its sense capacitors (doc/failures/cmfb-slow-warm-up.rst). These runs used the extracted array and the schematic netlists of the other cells, at tt, with copies of the gain and main decks whose ``warm`` was 8, run beside the benches themselves by ``signoff sim`` through a scratch configuration that included signoff/duragc.toml. Mismatch sample 18 was rerun by hand from both decks with MC_MM_SWITCH = 1 and seed 18, the settings that the gain bench's 18th sample gets.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench, corner, netlist
-     - Warm-up
-     - Figures
-   * - main, tt, schematic (first cut)
-     - 8 periods
-     - errors 0, worst error 1.1464 mV, power 191.54 uW
-   * - main, tt, schematic (first cut)
-     - 16 periods
-     - errors 0, worst error 1.1466 mV, power 191.54 uW
-   * - gain, tt, schematic (first-cut comparator and clock generator, the present decoder)
-     - 2 periods
-     - err_pct 0.14565, vos_mv -0.00035, r1 to r16 from -0.1457 to -0.1295 %
-   * - gain, tt, same netlists
-     - 6 periods
-     - err_pct 0.14871, vos_mv 0.00021, r1 to r16 from -0.1487 to -0.1261 %
+   * - Bench and run
+     - Warm-up 4
+     - Warm-up 8
+   * - gain, tt
+     - r1 -0.14526 %, r16 -0.12946 %, vos_mv -0.0053952
+     - r1 -0.14532 %, r16 -0.22671 %, vos_mv -0.0053956
+   * - gain, sample 18 at tt
+     - r1 -0.16333 %, r16 -0.10061 %, vos_mv -0.015396
+     - r1 -0.16327 %, r16 -0.10055 %, vos_mv -0.015414
+   * - main, tt
+     - errors 0, worst error 1.5304 mV, power 191.56 uW
+     - errors 0, worst error 1.5342 mV, power 191.56 uW
 
-   * - gain, sample 18 of the mismatch run at tt, extracted array
-     - 2 periods
-     - r1 -0.788 %, r16 -0.554 %, vos_mv 0.200
-   * - gain, same sample and netlists
-     - 6 periods
-     - r1 -0.348 %, r16 -0.100 %, vos_mv 0.059
-   * - gain, same sample and netlists
-     - 12 periods
-     - r1 -0.279 %, r16 -0.128 %, vos_mv 0.069
-   * - settle, tt, extracted array
-     - 6 periods
-     - err_mv 0.0084, droop 0.039 mV/ms
-   * - settle, tt, same netlists
-     - 12 periods
-     - err_mv 0.0043, droop 0.042 mV/ms
-   * - sfdr, tt, extracted array
-     - 6 periods
-     - sfdr_db 83.131
-   * - sfdr, tt, same netlists
-     - 12 periods
-     - sfdr_db 83.133
+Every ratio of the gain runs agrees within 0.0003 % between the two warm-ups, except r16 of the nominal run with eight periods. Its last sample carries a 0.49 mV error made at the clock edge that ends its hold, a step of the simulator that the truncation-error test let through (doc/failures/edge-step-error.rst). The same deck with trtol = 1 gives r16 = -0.12939 %, equal to the run with four warm-up periods. The gain and main benches therefore warm up for four periods.
 
-The longer runs were made with copies of the bench deck and its post script whose warm-up was changed, outside CI, and the mismatch sample was rerun from its own deck. At tt without mismatch two periods looked enough, but a mismatch sample starts further from the CMFB's final state, and two periods moved its figures by up to 0.44 % (doc/failures/gain-warmup.rst). The gain bench therefore warms up for six periods again, but doubling that to twelve still moved r1 of that sample by 0.069 %, which is more than a tenth of the ratio row's margin, so the gain bench's warm-up is not settled yet. The settle bench's figures move by 0.004 mV and 0.003 mV/ms with its warm-up doubled, far inside a tenth of their margins. The sfdr bench moves by 0.002 dB with its warm-up doubled.
+The settle and sfdr benches keep six periods, which were checked against twelve with the previous CMFB (refresh capacitors twice the sense capacitors), whose common mode settled more slowly: the settle figure moved by 0.004 mV and the droop by 0.003 mV/ms, and SFDR by 0.002 dB (83.131 and 83.133 dB at tt).
+
+Earlier runs
+------------
+
+With the first CMFB, two warm-up periods moved r1 of sample 18 from -0.348 % (six periods) to -0.788 %, and twelve periods moved it to -0.279 % (doc/failures/gain-warmup.rst). The output common mode of that sample was still 1.2 mV from its final value after seven periods, which is what the larger refresh capacitors removed. The first cut's main bench gave the same errors, worst error (1.1464 and 1.1466 mV) and power with eight and sixteen warm-up periods.

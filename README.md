@@ -37,11 +37,13 @@ The figures come from the last whole sign-off run (`make check`), in which every
 | Array area (um2) | reported | 19602 |  |  | array, extracted layout |
 <!-- end of key parameters -->
 
-The SFDR figures are limited by the simulator at the CI's reltol of 1e-4. The same record at tt gives 97.15 dB at both 1e-5 and 5e-6 (doc/records/sfdr_reltol.txt). The runs at the crossings of the specification's ranges are in doc/records/crossings.md.
+The SFDR figures are limited by the simulator at the CI's reltol of 1e-4, where a single held sample with a step error at a clock edge sets the spur (doc/failures/edge-step-error.rst). The same record at tt gives 97.15 dB at both 1e-5 and 5e-6 (doc/records/sfdr_reltol.txt). The runs at the crossings of the specification's ranges are in doc/records/crossings.md, and the gain bench's mismatch samples at ss_cold and ff_hot in doc/records/mismatch_corners.md.
 
 ## Operation
 
 In the sampling phase p1 the opamp is in unity gain with each output on the summing node that it controls, so its offset is stored on the summing nodes while the bottom plates of the N selected 200 fF units track the input through a bootstrapped switch. The early phase p1e opens the autozero switches first (bottom-plate sampling). In the hold phase p2 the two input buses are shorted together, the differential charge moves onto the 200 fF feedback unit, and the output holds N times the sample until p2 ends.
+
+A switched-capacitor CMFB sets the output common mode to vcm. Its 600 fF refresh capacitors, six times its sense capacitors, take about six sevenths of a common-mode error away each period, so the common mode settles within a few samples of power-up.
 
 The comparator samples the held output onto its own two 200 fF capacitors during p2, with their latch-side plates on vcm until p2e falls, one delay stage before p2. After p2 the phase pth drives the output-side plates to vthp and vthn, so that each latch-side node moves by about 0.6 (vth - vout), and the StrongARM fires with the strobe one delay stage later, early in p1. An SR latch holds trip until the next strobe. trip is 1 when voutp - voutn exceeds vthp - vthn. Detection is half-wave.
 
