@@ -75,6 +75,8 @@ Fewer periods
 
 The rest of the saving has to come from the number of periods. The gain bench's mismatch samples needed six warm-up periods because the CMFB settled slowly from the operating point (doc/failures/cmfb-slow-warm-up.rst). With the refresh capacitors made six times the sense capacitors, the gain and main benches warm up for four periods, checked against eight (doc/warmup_doubling.rst). That removes 66 periods of the gain bench's 33 runs and 12 of the main bench's three.
 
+The whole CI run on a clean clone of the commit with these changes (``bash .ci/run`` under ``/usr/bin/time``, eight cores, nothing else running) needed 17,371 CPU-seconds of user time and 38 minutes. The run before them needed 19,375 CPU-seconds and 48 minutes with two record runs beside it. About 1,100 channel periods remain, 700 of them in the gain bench's 30 mismatch samples and three corners, which the locked rows set. At the 8.9 s of an idle machine the 1,100 periods need about 9,800 CPU-seconds before any other work, so the budget of 10,000 is out of reach with the plan's kit-cell decoder and clock generator on this machine, and the item stays in signoff/pending. Without the growth of about three quarters measured with eight runs at once, the same work is about 9,900 CPU-seconds, or about 83 minutes on two cores of this speed. That figure is an estimate, and no two-core run was made.
+
 Tolerances
 ----------
 

@@ -93,9 +93,9 @@ The first cut showed that the output does not hold after p2 ends and that its co
      - A settling reference read 45 us after the normal sample absorbs 0.9 mV of droop
      - risks settle at ff_hot
      - Reference from holds of 25 us and 50 us extrapolated back to the end of the normal hold, droop reported as its own row
-     - settle bench at every corner (extracted array): settling error 0.0084, 0.0134 and 0.0079 mV, droop 0.039, 0.141 and 15.9 mV/ms at tt, ss_cold and ff_hot against a row of 20 mV/ms. The droop at ff_hot comes from the off PMOS of the autozero switch, which is now half standard-VT (doc/failures/settle-reference-droop.rst, doc/failures/autozero-leakage.rst)
+     - settle bench at every corner (extracted array): settling error 0.0022, 0.0033 and 0.0023 mV, droop 0.019, 0.144 and 13.6 mV/ms at tt, ss_cold and ff_hot against a row of 20 mV/ms. The droop at ff_hot comes from the off PMOS of the autozero switch, which is now half standard-VT (doc/failures/settle-reference-droop.rst, doc/failures/autozero-leakage.rst)
    * - 14
      - With the extracted array in every channel bench, CI grows past the 120-minute limit on 2 cores
      - risks CI by time-out
      - The cost of a period profiled and cut, the extracted array replacing the schematic, each bench's CPU recorded
-     - doc/cpu.rst. A period cost 24.5 s of CPU before and 18.3 s after in one paired run on a loaded machine. The step limit, the decoder and the clock generator gave the cut. Device bypass was tried and dropped because it moved SFDR by 8.7 dB (doc/failures/device-bypass.rst), and a shorter warm-up of the gain bench because it left the CMFB unsettled in the mismatch samples (doc/failures/gain-warmup.rst). The last whole CI run needed 19,375 CPU-seconds, about twice the budget, and the item stands in signoff/pending
+     - doc/cpu.rst. A period cost 24.5 s of CPU before and 18.3 s after in one paired run on a loaded machine, and 8.9 s on an idle one. The step limit, the decoder and the clock generator gave the cut. Device bypass was tried and dropped because it moved SFDR by 8.7 dB (doc/failures/device-bypass.rst). Scratch runs with blocks made ideal showed that the device count and the clock generator's real phase edges set the rest, and no driver size or simulator option that keeps the tolerances was cheaper. A faster CMFB let the gain and main benches warm up for four periods (doc/failures/cmfb-slow-warm-up.rst). The last whole CI run needed 17,371 CPU-seconds and 38 minutes on eight cores, against the budget of 10,000, and the item stands in signoff/pending
