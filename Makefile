@@ -69,7 +69,7 @@ profile: netlists layout
 
 # each block's shortest bench at the crossings of the ranges, and sfdr where the opamp droops most, outside CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_hot_rc_high,ss_cold_rc_low
-# a missed row (exit 1) is recorded like a met one; any other failure stops the record
+# a row that misses or can't run exits 1 and stands in the record's table; a configuration error (exit 2) stops the record
 crossings: netlists layout
 	signoff sim -j 4 sweeps/crossings.toml stab noise cmp startup gain --samples 0 --corner $(CROSSINGS) --out build/sweeps/crossings || test $$? -eq 1
 	signoff sim sweeps/crossings.toml sfdr --corner ff_hot_lv --out build/sweeps/crossings_sfdr || test $$? -eq 1

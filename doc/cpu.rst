@@ -45,7 +45,7 @@ trtol 15 in place of 7                                  -21 %, not adopted, beca
 Where a period's time goes
 --------------------------
 
-``make profile`` on an otherwise idle machine gives 8.9 s of CPU a period at tt, with 408 time points, 2,400 iterations and 25.5 % of the steps rejected. The channel has 565 transistors and 3,031 circuit equations. The kit's transistor models use a body resistance network and drain and source resistances, so each transistor adds five internal nodes, and device evaluation is about two thirds of the time. Raising itl4 from 10 to 20 or 40 leaves every count unchanged, so the rejected steps come from the truncation error and not from failed Newton iterations.
+``make profile`` on an otherwise idle machine (extracted array, schematic netlists of the other cells, before the CMFB change below) gives 8.9 s of CPU a period at tt, with 408 time points, 2,400 iterations and 25.5 % of the steps rejected. The channel has 565 transistors and 3,031 circuit equations. The kit's transistor models use a body resistance network and drain and source resistances, so each transistor adds five internal nodes, and device evaluation is about two thirds of the time. Raising itl4 from 10 to 20 or 40 leaves every count unchanged, so the rejected steps come from the truncation error and not from failed Newton iterations.
 
 A scratch copy of the profile deck, run for four periods with three or four copies at a time, gave these counts against an unchanged copy started with it:
 

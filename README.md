@@ -37,7 +37,7 @@ The figures come from the last whole sign-off run (`make check`), in which every
 | Array area (um2) | reported | 19602 |  |  | array, extracted layout |
 <!-- end of key parameters -->
 
-The SFDR figures are limited by the simulator at the CI's reltol of 1e-4, where a single held sample with a step error at a clock edge sets the spur (doc/failures/edge-step-error.rst). The same record at tt gives 97.15 dB at both 1e-5 and 5e-6 (doc/records/sfdr_reltol.txt). The runs at the crossings of the specification's ranges are in doc/records/crossings.md, and the gain bench's mismatch samples at ss_cold and ff_hot in doc/records/mismatch_corners.md.
+The SFDR figures are limited by the simulator at the CI's reltol of 1e-4, where a single held sample with a step error at a clock edge sets the spur (doc/failures/edge-step-error.rst). The same record at tt gave 97.15 dB at both 1e-5 and 5e-6 (doc/records/sfdr_reltol.txt), on an earlier revision with both autozero PMOS fingers standard-VT and the first CMFB; it has not been rerun since. The runs at the crossings of the specification's ranges are in doc/records/crossings.md, and the gain bench's mismatch samples at ss_cold and ff_hot in doc/records/mismatch_corners.md.
 
 ## Operation
 
