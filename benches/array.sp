@@ -1,5 +1,6 @@
 duragc array: sampling capacitance of every code against the feedback unit, both sides
-* period 0 steps the outputs through the feedback units, period k + 1 steps the buses through units 0 to k
+* period 0 steps the outputs through the feedback units, period k + 1 steps the buses through units
+* 0 to k, and period 17 steps the summing nodes along with the buses
 
 .param per=160n step=0.25
 
@@ -9,9 +10,9 @@ rvcm vcms vcm 100
 
 * summing nodes held at vcm. Their currents are integrated on 1 pF by the simulator's own
 * integration, so the charge read from v(qp) and v(qn) does not depend on the time step.
-vsp sps 0 {vdd/2}
+vsp sps 0 pulse({vdd/2} {vdd/2+step} {17*per+80n} 1n 1n 75n 1)
 rsp sps sump 100
-vsn sns 0 {vdd/2}
+vsn sns 0 pulse({vdd/2} {vdd/2-step} {17*per+80n} 1n 1n 75n 1)
 rsn sns sumn 100
 fqp 0 qp vsp 1
 cqp qp 0 1p
@@ -78,7 +79,7 @@ xdut vdd 0 busp busn sump sumn outp outn vcm sel15 sel14 sel13 sel12 sel11 sel10
 * the read times below follow per = 160n, late enough for the feedback switches' tail at ss_cold
 set num_threads=1
 save v(qp) v(qn)
-tran 10n 2.72u
+tran 10n 2.88u
 
 let t1 = 78e-9
 let t2 = 155e-9
@@ -109,7 +110,10 @@ while k < 16
   let err_p = abs(ratio_p - n) / n * 100
   let err_n = abs(ratio_n - n) / n * 100
   let side = abs(ratio_p - ratio_n) / n * 100
-  echo "code $&n ratio_p $&ratio_p ratio_n $&ratio_n"
+  let cs_p = ratio_p * cfbp
+  let cs_n = ratio_n * cfbn
+  echo "cs_p_$&n = $&cs_p"
+  echo "cs_n_$&n = $&cs_n"
   if err_p > worst_ratio
     let worst_ratio = err_p
   end
@@ -121,6 +125,16 @@ while k < 16
   end
   let k = k + 1
 end
+
+* all that loads a summing node but the selected units and the opamp's gate
+meas tran sump0 find v(qp) at=2.798e-6
+meas tran sump1 find v(qp) at=2.875e-6
+meas tran sumn0 find v(qn) at=2.798e-6
+meas tran sumn1 find v(qn) at=2.875e-6
+let csump = abs(sump1 - sump0) / 0.25 * 1000
+let csumn = abs(sumn1 - sumn0) / 0.25 * 1000
+echo "csum_p_ff = $&csump"
+echo "csum_n_ff = $&csumn"
 echo "ratio_err_pct = $&worst_ratio"
 echo "side_diff_pct = $&worst_side"
 .endc

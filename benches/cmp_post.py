@@ -4,7 +4,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model import measure, stress  # noqa: E402
+import measure  # noqa: E402
+from measure import stress  # noqa: E402
 
 INSTANCES = (1, 2)
 WARM = 1

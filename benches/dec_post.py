@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 
 LINES = np.arange(1, 16)
 CODES = 20

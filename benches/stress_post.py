@@ -2,7 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model import measure, stress  # noqa: E402
+import measure  # noqa: E402
+from measure import stress  # noqa: E402
 
 TOP = "xdut"
 LIMIT = 1.05

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 
 PERIOD = 10e-6
 START = 100e-9

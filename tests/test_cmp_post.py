@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import cmp_post
-from model import measure
+import measure
 
 STEP = 0.4e-3
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import dec_post
-from model import measure
+import measure
 
 
 def thermometer(codes):

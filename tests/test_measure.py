@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from model import measure
+import measure
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 PERIOD = 10e-6

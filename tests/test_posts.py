@@ -5,7 +5,7 @@ import gain_post
 import main_post
 import sfdr_post
 import startup_post
-from model import measure
+import measure
 
 
 def tone_record(size=64, tone_bin=7, spurs=()):

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "sweeps"))
 import profile_post  # noqa: E402
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 
 LOG = """Total iterations = 9000
 Transient iterations = 8900

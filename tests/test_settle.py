@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import settle_post
-from model import measure
+import measure
 
 VDD = 1.8
 SAMPLE = 5e-6

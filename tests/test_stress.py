@@ -3,8 +3,8 @@ import os
 import numpy as np
 import pytest
 
-from model import stress
-from model.measure import MeasureError
+from measure import stress
+from measure import MeasureError
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 

@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from model.measure import MeasureError
+from measure import MeasureError
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 KIT_PRIMITIVE = "sky130_fd_pr__"

@@ -98,7 +98,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, Netg
 | netlist/ | the channel, hand-written SPICE above the leaves |
 | layout/ | the Magic script that draws duragc_array, and the script that renders its picture |
 | benches/ | ngspice decks and their post scripts |
-| model/ | measurement code shared by the post scripts |
+| measure/ | measurement code shared by the post scripts and the model |
 | sweeps/ | configurations and decks of the runs made outside CI |
 | signoff/ | the two configurations, the copies of the locked limits, the pending list |
 | tests/ | pytest for the measurement code, with cases/ and faults/ |
