@@ -9,7 +9,7 @@ module agc_ctrl (
     output logic [3:0] k
 );
 
-    // one bit wider than their fields, to hold a window of 16 and a count of 256
+    // holdoff and quiet are one bit wider than attack and release_frames, to reach 16 and 256
     logic [4:0] holdoff;
     logic [6:0] frame;
     logic       tripped;
@@ -48,7 +48,7 @@ module agc_ctrl (
 
             if (trip || release_due)
                 quiet <= '0;
-            else if (frame_end)
+            else if (frame_end && !tripped)
                 quiet <= quiet_next;
 
             if (fall) begin
