@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: netlists layout picture sim check test signoff pending sfdr-reltol profile crossings mismatch-corners results clean
+.PHONY: netlists layout picture sim check test signoff pending sfdr-reltol profile crossings mismatch-corners results ctrl-cases clean
 
 netlists: $(NETLISTS)
 
@@ -34,6 +34,10 @@ sim: netlists layout
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the agc_ctrl replay cases from the model, with the ideal channel
+ctrl-cases:
+	$(PYTHON) tests/cases/make_ctrl_cases.py
 
 signoff: netlists layout
 	signoff run signoff/duragc.toml

@@ -85,7 +85,7 @@ module agc_ctrl_tb;
             if (k !== expected[3:0]) begin
                 mismatches = mismatches + 1;
                 if (mismatches <= 10)
-                    $display("%s:%0d: k is %b, expected %0d", path, number, k, expected);
+                    $display("%s:%0d: k is %0d, expected %0d", path, number, k, expected);
             end
             edges = edges + 1;
         end
