@@ -11,6 +11,7 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 sys.path.insert(0, CASES)
 
 import make_ctrl_cases  # noqa: E402
+from model.channel import load  # noqa: E402
 
 
 def agc_at(code):
@@ -110,7 +111,7 @@ def test_trip_restarts_the_quiet_count():
 
 
 def test_trip_inside_the_window_blocks_the_rise():
-    rows = make_ctrl_cases.burst_in_window(agc.ideal).rows
+    rows = make_ctrl_cases.burst_in_window(agc.ideal, 0.5).rows
     codes = [row[6] for row in rows]
     trips = [index for index, row in enumerate(rows) if row[1]]
     takeover = 10
@@ -153,7 +154,7 @@ def test_runner_rejects_a_short_schedule():
 
 
 def test_committed_cases_are_current(tmp_path):
-    make_ctrl_cases.write_cases(str(tmp_path))
+    make_ctrl_cases.write_cases(str(tmp_path), load(make_ctrl_cases.PARAMETERS))
     written = sorted(os.listdir(tmp_path))
     committed = sorted(name for name in os.listdir(CASES) if name.startswith("ctrl_") and name.endswith(".txt"))
     assert written == committed

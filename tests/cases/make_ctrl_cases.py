@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import glob
-import importlib
 import os
 import sys
 
@@ -11,11 +10,12 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, ROOT)
 
-from model import agc  # noqa: E402
+from model import agc, records  # noqa: E402
+from model.channel import load  # noqa: E402
 
 RATE = 100e3
 TONE = 1e3
-VTH = 0.5
+PARAMETERS = os.path.join(HERE, "model_tt.json")
 RESET_EDGES = 2
 HEADER = "rst_n trip agc_en k_set attack release k"
 
@@ -32,14 +32,7 @@ def reset_first(count):
     return rst_n
 
 
-def step(channel, attack):
-    # held peak of 0.48 V at code 16, then 20 dB more
-    count = 3000
-    amplitudes = np.where(np.arange(count) < 1000, 0.03, 0.3)
-    return agc.run(tone(amplitudes), channel, VTH, attack=attack, release=255, rst_n=reset_first(count))
-
-
-def burst_in_window(channel):
+def burst_in_window(channel, vth):
     # k = 7 by k_set, one clean frame raises it to 8, and samples 4 to 13 of the next frame overload
     takeover = 10
     count = takeover + 4 * agc.FRAME
@@ -48,17 +41,17 @@ def burst_in_window(channel):
     vin[start + 4:start + 14] = 0.1
     agc_en = np.zeros(count, dtype=int)
     agc_en[takeover:] = 1
-    return agc.run(vin, channel, VTH, attack=15, release=0, agc_en=agc_en, k_set=7, rst_n=reset_first(count))
+    return agc.run(vin, channel, vth, attack=15, release=0, agc_en=agc_en, k_set=7, rst_n=reset_first(count))
 
 
-def release_fast(channel):
+def release_fast(channel, vth):
     # overload, recovery one code a frame up to 15, then hunting between two codes
     amplitudes = np.concatenate([np.full(1000, 0.3), np.full(18 * agc.FRAME, 0.02), np.full(12 * agc.FRAME, 0.04)])
     count = len(amplitudes)
-    return agc.run(tone(amplitudes), channel, VTH, attack=15, release=0, rst_n=reset_first(count))
+    return agc.run(tone(amplitudes), channel, vth, attack=15, release=0, rst_n=reset_first(count))
 
 
-def release_slow(channel):
+def release_slow(channel, vth):
     # the burst restarts the quiet count, and 256 quiet frames later k rises by one
     takeover = 8
     count = takeover + 259 * agc.FRAME + 64
@@ -66,10 +59,10 @@ def release_slow(channel):
     vin[takeover + 2 * agc.FRAME + 20:takeover + 2 * agc.FRAME + 60] = 0.1
     agc_en = np.zeros(count, dtype=int)
     agc_en[takeover:] = 1
-    return agc.run(vin, channel, VTH, attack=15, release=255, agc_en=agc_en, k_set=10, rst_n=reset_first(count))
+    return agc.run(vin, channel, vth, attack=15, release=255, agc_en=agc_en, k_set=10, rst_n=reset_first(count))
 
 
-def enable_changes(channel):
+def enable_changes(channel, vth):
     codes = np.repeat(np.arange(16), 3)
     segments = [
         (len(codes), 0, codes, 0.0),
@@ -90,11 +83,11 @@ def enable_changes(channel):
         vin += [level] * length
     count = RESET_EDGES + len(vin)
     pad = [0] * RESET_EDGES
-    return agc.run(np.array(pad + vin), channel, VTH, attack=3, release=0,
+    return agc.run(np.array(pad + vin), channel, vth, attack=3, release=0,
                    agc_en=pad + agc_en, k_set=pad + k_set, rst_n=reset_first(count))
 
 
-def reset_in_frame(channel):
+def reset_in_frame(channel, vth):
     # reset lands at sample 60 of the third frame, with the hold-off window open
     count = 8 * agc.FRAME
     vin = np.full(count, 0.06)
@@ -103,7 +96,7 @@ def reset_in_frame(channel):
     vin[RESET_EDGES + 2 * agc.FRAME + 63:RESET_EDGES + 3 * agc.FRAME + 30] = 0.06
     rst_n = reset_first(count)
     rst_n[RESET_EDGES + 2 * agc.FRAME + 60:RESET_EDGES + 2 * agc.FRAME + 63] = 0
-    return agc.run(vin, channel, VTH, attack=15, release=0, rst_n=rst_n)
+    return agc.run(vin, channel, vth, attack=15, release=0, rst_n=rst_n)
 
 
 def random_rows(seed=1, segments=120):
@@ -128,23 +121,29 @@ def random_rows(seed=1, segments=120):
     return rows
 
 
-def cases(channel=agc.ideal):
+def cases(model):
+    """Every case, from the model channel with its noise seeded per case. The step records are
+    the model's own AGC records at attack 0 and 15."""
+    def channel(seed):
+        return records.sampled(model, np.random.default_rng(seed))
+
+    vth = records.VTH + model.trip_offset
     return {
-        "ctrl_step_attack0": step(channel, 0).rows,
-        "ctrl_step_attack15": step(channel, 15).rows,
-        "ctrl_burst_window": burst_in_window(channel).rows,
-        "ctrl_release0": release_fast(channel).rows,
-        "ctrl_release255": release_slow(channel).rows,
-        "ctrl_agc_en": enable_changes(channel).rows,
-        "ctrl_reset": reset_in_frame(channel).rows,
+        "ctrl_step_attack0": records.agc_step(model, 0).rows,
+        "ctrl_step_attack15": records.agc_step(model, 15).rows,
+        "ctrl_burst_window": burst_in_window(channel(2), vth).rows,
+        "ctrl_release0": release_fast(channel(3), vth).rows,
+        "ctrl_release255": release_slow(channel(4), vth).rows,
+        "ctrl_agc_en": enable_changes(channel(5), vth).rows,
+        "ctrl_reset": reset_in_frame(channel(6), vth).rows,
         "ctrl_random": random_rows(),
     }
 
 
-def write_cases(directory, channel=agc.ideal):
+def write_cases(directory, model):
     for stale in glob.glob(os.path.join(directory, "ctrl_*.txt")):
         os.remove(stale)
-    for name, rows in cases(channel).items():
+    for name, rows in cases(model).items():
         with open(os.path.join(directory, name + ".txt"), "w") as handle:
             handle.write("# generated by tests/cases/make_ctrl_cases.py, not to be edited by hand\n")
             handle.write(f"# {HEADER}\n")
@@ -152,17 +151,12 @@ def write_cases(directory, channel=agc.ideal):
                 handle.write(" ".join(str(int(value)) for value in row) + "\n")
 
 
-def load_channel(spec):
-    module, _, name = spec.partition(":")
-    return getattr(importlib.import_module(module), name or "held")
-
-
 def main():
     parser = argparse.ArgumentParser(description="Write the agc_ctrl replay cases.")
     parser.add_argument("--out", default=HERE, help="folder for ctrl_*.txt")
-    parser.add_argument("--channel", help="channel as module:function taking (k, vin), ideal if left out")
+    parser.add_argument("--parameters", default=PARAMETERS, help="model parameters saved by the model bench")
     args = parser.parse_args()
-    write_cases(args.out, load_channel(args.channel) if args.channel else agc.ideal)
+    write_cases(args.out, load(args.parameters))
 
 
 if __name__ == "__main__":
