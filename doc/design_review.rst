@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With attack = 0, one overload lowers k twice
      - risks agc_reach and agc_quiet
      - Trips ignored for max(attack + 1, 2) samples after each change
-     - agc_ctrl and the model are not built yet (signoff/pending)
+     - model bench at every corner, rows agc_reach and agc_quiet, and the replay of the model's records in the ctrl bench (row ctrl_bench). At tt the 20 dB step settles at code 1, 103 samples after the step at attack 0 and 503 at attack 15, with no trip afterwards. The planted fault that loads the window with attack + 1 makes the replay miss 111 codes
    * - 9
      - At ff_hot the boosted gate reaches 3.0 to 3.8 V against the substrate, and a single pull-down cascode sees about 2.3 V
      - costs margin (reliability)
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - An asymmetric waveform with held peaks of +0.45 V and -1.2 V never trips
      - costs margin, no row
      - Deferred to a full-wave mode, half-wave detection stated in the plan and the datasheet
-     - The model's asymmetric-waveform case is not built yet (signoff/pending)
+     - model bench, figures halfwave_trips and halfwave_over_full_scale: at tt the waveform at code 16 gives no trip in 1024 samples while 190 of them lie beyond full scale. The datasheet lists the limit
 
 The review also found the output held in the gap after p2, where the comparator fires. That is false: when p2 ends, switch charge reaches the floating summing nodes, and the opamp, now open loop, moves the output by tens of millivolts. The main bench showed wrong decisions at tt, and the comparator now decides on the output stored at the end of p2 (doc/failures/comparator-gap-hold.rst).
 
@@ -99,3 +99,23 @@ The first cut showed that the output does not hold after p2 ends and that its co
      - risks CI by time-out
      - The cost of a period profiled and cut, the extracted array replacing the schematic, each bench's CPU recorded
      - doc/cpu.rst. A period cost 24.5 s of CPU before and 18.3 s after in one paired run on a loaded machine, and 8.9 s on an idle one. The step limit, the decoder and the clock generator gave the cut. Device bypass was tried and dropped because it moved SFDR by 8.7 dB (doc/failures/device-bypass.rst). Scratch runs with blocks made ideal showed that the device count and the clock generator's real phase edges set the rest, and no driver size or simulator option that keeps the tolerances was cheaper. A faster CMFB let the gain and main benches warm up for four periods (doc/failures/cmfb-slow-warm-up.rst). The last whole CI run needed 17,371 CPU-seconds and 38 minutes on eight cores, against the budget of 10,000, and the item stands in signoff/pending
+
+Review of the controller rule
+-----------------------------
+
+A later reading of the plan against the specification worked one more sequence through the controller. No simulation was made for it. The rule was changed and the case is replayed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 15
+     - With attack 15 and release 0, k rises from 7 to 8 and trips are ignored for 16 samples. A burst over the threshold on samples 4 to 13 of the new frame is ignored, the frame counts as quiet, and k rises to 9. Pulses every 128 samples drive k to 15 while each one clips
+     - risks agc_quiet, breaks peak hold per frame
+     - Every trip, inside the window or not, marks its frame as tripped and restarts the count of quiet frames. The window only stops a trip from lowering k
+     - case ctrl_burst_window of the ctrl bench (row ctrl_bench, 0 mismatches) and tests/test_agc.py: k stays at 8 at the end of the burst frame and rises to 9 one quiet frame later

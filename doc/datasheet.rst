@@ -1,0 +1,161 @@
+duragc datasheet
+================
+
+duragc is a fully differential switched-capacitor sample-and-hold for SKY130 with a programmable gain of N = k + 1 (k = 0 to 15) and a discrete-time level detector. It runs from 1.62 to 1.98 V and samples at 100 kS/s. Each sample is taken in the first half of the clock period and held, multiplied by N, for the second half. The level detector compares every held sample with a threshold, and the gain-code controller agc_ctrl lowers k on an overload and raises it again after a programmed number of quiet frames. The capacitor array with its unit switches is a drawn and extracted hard macro.
+
+Block diagram
+-------------
+
+::
+
+               clk ─► clkgen ─► p1 p1e p2 p2e pth strobe (and complements)
+    vinp ─1k─► bootsw ─► busp ─┐                       ┌─► voutp ─► 1 pF
+                               array ─ sump/sumn ─► ota ┤   (cmfb on the outputs)
+    vinn ─1k─► bootsw ─► busn ─┘                       └─► voutn ─► 1 pF
+    k[3:0] ─► dec (registered at p1) ─► sel[15:1]          voutp/n, vthp/n ─► cmp ─► trip
+    ibias ─► bias ─► ota, cmfb                           trip ─► agc_ctrl ─► k[3:0]
+
+The input is sampled on the bottom plates of N of the 16 unit capacitors (200 fF each) through constant-VGS bootstrapped switches, while the folded-cascode opamp is autozeroed in unity gain. In hold the two input buses are shorted, the sampled charge moves onto the feedback unit, and the output is N·vin / (1 + 1/(A·beta)). All 16 units stay on the summing nodes at every code, so beta, the loop gain and the settling do not depend on the code. The comparator samples the held output on its own capacitors at the end of hold and decides early in the next sample phase.
+
+Pins
+----
+
+The channel, duragc_chan:
+
+========= ========= ==========================================================
+Pin       Direction Function
+========= ========= ==========================================================
+vdd, vss  supply    1.62 to 1.98 V
+vinp/vinn input     Differential input, common mode at vcm
+voutp/n   output    Held differential output, 1 pF load per side
+vcm       input     Common-mode reference, vdd/2
+vthp/vthn input     Detector threshold, vthp - vthn from 0.2 to 0.8 V, centred on vcm
+ibias     input     Bias current, 10 uA into the pin
+clk       input     Sample clock, 100 kHz, 50 % duty, high samples and low holds
+k[3:0]    input     Gain code, N = k + 1
+trip      output    Detector decision, high when the held voutp - voutn exceeds vthp - vthn
+========= ========= ==========================================================
+
+The controller, agc_ctrl:
+
+=================== ========= ===== ===========================================================
+Pin                 Direction Width Function
+=================== ========= ===== ===========================================================
+clk                 input     1     The channel's clk; every register updates on its falling edge
+rst_n               input     1     Asynchronous reset, active low, sets k = 15
+trip                input     1     The channel's trip
+agc_en              input     1     AGC mode when high, k follows k_set when low
+k_set               input     4     Code in manual mode
+attack              input     4     Hold-off window W = max(attack + 1, 2) samples after each change
+release_frames      input     8     A rise needs release_frames + 1 quiet frames of 128 samples
+k                   output    4     Gain code to the channel
+=================== ========= ===== ===========================================================
+
+Operating conditions
+--------------------
+
+============================== ======================================
+Condition                      Range
+============================== ======================================
+Supply                         1.62 to 1.98 V
+Temperature                    -20 to 85 C
+Sample rate                    100 kS/s
+Source impedance               1 kOhm per side
+Load                           1 pF per side
+Full scale                     1 V differential at the output
+Threshold vthp - vthn          0.2 to 0.8 V, default 0.5 V
+Bias                           10 uA
+============================== ======================================
+
+The corners of the characteristics below are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+Timing
+------
+
+============================================= ===================================================
+Event                                         Timing
+============================================= ===================================================
+p1 (sample)                                   clk high, 5 us less the gaps
+p2 (amplify and hold)                         clk low, about 4.98 us
+Gaps between p1 and p2                        at least 5 ns
+p1e, end of sampling                          falls at least 2 ns before p1
+p2e, comparator's sampling instant            falls before p2
+Held output defined                           at the falling edge of p2
+strobe                                        early in p1, once the threshold has settled
+trip valid                                    from 20 ns after the strobe to the next strobe
+k registered by the channel                   rising edge of p1; k stable from 20 ns before to 5 ns after
+k and trip in agc_ctrl                        falling edge of clk
+============================================= ===================================================
+
+The channel registers k at the start of sampling, so a new code takes effect on the next sample. agc_ctrl captures trip and updates k on the falling edge of clk, half a period away from the channel's capture. A trip therefore acts on the second sample after the one that caused it.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from the last whole sign-off run (``make check``). The channel benches simulate the extracted array with the schematic netlists of the other cells. The model figures come from the Python model, whose parameters are taken from block runs of the same netlists at the same corner. The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis. Limits are the specification's, except the comparator, droop, stress and array rows, which are the project's own.
+
+.. key parameters: generated by make results
+.. end of key parameters
+
+The controller's rows come from its own benches, which no corner enters, and from its layout flow, which times a slow and a fast corner.
+
+Gain error against code at the three corners:
+
+.. image:: plots/gain_error.png
+
+Spectrum of the 64-sample SFDR record at code 1 and 1 Vpp:
+
+.. image:: plots/sfdr_spectrum.png
+
+Differential output through the hold after a 1 V step at code 16:
+
+.. image:: plots/settling.png
+
+Model
+-----
+
+``model/channel.py`` computes each held sample from charge balance on the summing node, Cs·vin = Cf·vout + Csum·e(vout), where Cs is the sampling capacitance of the code, Cf the feedback unit, Csum all that loads a summing node, and e(vout) the opamp input that holds the output at vout, less the offset that autozero stores. Settling is slewing at the opamp's slew current followed by a single pole with tau = C_L / (beta·gm), and droop is the leakage into the summing nodes over Cf. Each held sample carries noise from the charge frozen on the summing nodes at the end of sampling and from the opamp in hold. For records with mismatch, every unit capacitor is drawn on its own with the kit's MIM sigma of 0.47 % over the square root of its area in um².
+
+The model bench (``benches/model_bench.py``) takes these parameters at each corner from block runs of the same netlists as the channel benches:
+
+========================= ==============================================================================
+Parameter                 Block run
+========================= ==============================================================================
+e(vout), offset           opamp with its bias in resistive feedback, output common mode held, dc sweep
+gm, own load              opamp gain at 1 MHz with 1 pF and 2 pF loads
+Slew current              opamp with its outputs held and a 0.2 V input step
+Cf, Cs of each code, Csum extracted array alone, charge moved by steps on the outputs, buses and summing nodes
+Sampled charge, hold noise .noise of the sampling and hold configurations (the noise bench)
+Leakage                   extracted array in hold, outputs at 1 V differential, operating point
+Trip point                comparator with the clock generator's phases, bisection at 0.5 V over 1 V either side
+========================= ==============================================================================
+
+The same bench runs the channel's transistors at codes 1, 8 and 16 and prints the worst difference of gain between model and transistors (row model_gain). It then runs the AGC records with the model and the cycle-exact copy of the controller in ``model/agc.py``. The switch charge that sets the transistor offset is not in the model, so the offset figure of the characteristics comes from the transistors.
+
+AGC record. A 1 kHz tone whose held peak is 0.45 V at code 16 steps up by 20 dB with release at 255 (longer than the record). The code must reach the highest value whose held peak stays below the 0.5 V threshold within 1024 samples (row agc_reach) and cause no trip afterwards (row agc_quiet). The record runs at attack 0 and at attack 15, and the rows judge the worse of the two. Attack 15 is the slowest setting, and attack 0 is the one at which a sample taken at the old code could lower k a second time. Both therefore bound the rows, and every other setting lies between them.
+
+.. image:: plots/agc_trajectory.png
+
+SNDR against output level at codes 1 and 16, from 4096-sample records with noise and one mismatch draw. At the top the held output is limited by noise, about 1.2 mV rms at the output at every code:
+
+.. image:: plots/sndr.png
+
+Controller
+----------
+
+In AGC mode a trip lowers k by one, down to 0, unless the hold-off window of W samples after the last change is open. Every trip, inside the window or not, marks its 128-sample frame as tripped and restarts the count of quiet frames, so an overload that the window ignores still delays the next rise. After release_frames + 1 quiet frames k rises by one, up to 15. With agc_en low, k follows k_set. Registers and their widths are given in ``doc/agc_ctrl.rst``, and the layout flow in ``doc/agc_ctrl_flow.rst``.
+
+The replay bench drives ``rtl/agc_ctrl.sv`` in Icarus with the trip sequences of model runs (the AGC records at attack 0 and 15, a burst inside the hold-off window, release 0 and 255, agc_en changes and a reset in mid-frame) and compares every code with the model's (row ctrl_bench). The reset test counts unknown output bits after reset (row ctrl_reset).
+
+Layout
+------
+
+.. image:: duragc_array.png
+
+The drawn array (``layout/duragc_array.tcl``) holds, per side, 16 sampling units and one feedback unit of cap_mim_m3_1 with their unit switches, in a common-centroid placement with a ring of dummy units. Its area is in the characteristics above. The extracted array passes DRC and LVS and replaces the schematic in every channel bench.
+
+Known limits
+------------
+
+* Detection is half-wave. Only voutp - voutn above the threshold trips, so negative peaks are not seen. In the model bench a waveform with held peaks of +0.45 V and -1.2 V at code 16 gives no trip (figure halfwave_trips) while its negative peaks pass full scale (figure halfwave_over_full_scale).
+* Comparator nodes pass a rail for under a nanosecond at clock edges (row cmp_rails), and the rail-to-rail input steps of the stress run drive array switches and stacked logic nodes past vdd + 5 % (row stress). Both rows stand in ``signoff/pending``.
