@@ -118,17 +118,17 @@ Model
 
 The model bench (``benches/model_bench.py``) takes these parameters at each corner from block runs of the same netlists as the channel benches:
 
-========================= ==============================================================================
-Parameter                 Block run
-========================= ==============================================================================
-e(vout), offset           opamp with its bias in resistive feedback, output common mode held, dc sweep
-gm, own load              opamp gain at 1 MHz with 1 pF and 2 pF loads
-Slew current              opamp with its outputs held and a 0.2 V input step
-Cf, Cs of each code, Csum extracted array alone, charge moved by steps on the outputs, buses and summing nodes
-Sampled charge, hold noise .noise of the sampling and hold configurations (the noise bench)
-Leakage                   extracted array in hold, outputs at 1 V differential, operating point
-Trip point                comparator with the clock generator's phases, bisection at 0.5 V over 1 V either side
-========================= ==============================================================================
+============================ ==============================================================================
+Parameter                    Block run
+============================ ==============================================================================
+e(vout), offset              opamp with its bias in resistive feedback, output common mode held, dc sweep
+gm, own load                 opamp gain at 1 MHz with 1 pF and 2 pF loads
+Slew current                 opamp with its outputs held at vdd/2 and its inputs 0.2 V apart
+Cf, Cs of each code, Csum    extracted array alone, charge moved by steps on the outputs, buses and summing nodes
+Sampled charge, hold noise   .noise of the sampling and hold configurations (the noise bench)
+Leakage                      extracted array in hold, outputs at 1 V differential, operating point
+Trip point                   comparator with the clock generator's phases, bisection at 0.5 V over 1 V either side
+============================ ==============================================================================
 
 The same bench runs the channel's transistors at codes 1, 8 and 16 and prints the worst difference of gain between model and transistors (row model_gain). It then runs the AGC records with the model and the cycle-exact copy of the controller in ``model/agc.py``. The switch charge that sets the transistor offset is not in the model, so the offset figure of the characteristics comes from the transistors.
 
