@@ -1,6 +1,6 @@
 Quiet count after a tripped frame
 =================================
 
-The first Python copy of the controller counted a frame as quiet when its last edge had no trip, even when an earlier edge of the same frame had tripped. The replay of the RTL against the model's cases gave mismatches in the cases with bursts inside a frame, and the RTL, which keeps a tripped flag for the frame, was right.
+The first RTL of agc_ctrl incremented the quiet-frame count at every frame end whose own edge had no trip, even when an earlier edge of the same frame had tripped. Only the trip at the frame's last edge and the restart on each trip held the count back, so a frame with a burst early in it could still count as quiet once the count had restarted. The Python copy, which tests the frame's tripped flag, gave a different code sequence for the cases with a burst inside a frame.
 
-Fix: the copy now holds the same flag, set by every trip and cleared at the start of each frame, and a frame counts as quiet only when the flag is clear and the last edge has no trip. tests/test_agc.py checks that a trip inside the hold-off window delays the next rise by one frame.
+Fix: the count now moves at a frame end only when the frame's tripped flag is clear (``frame_end && !tripped``). The replay of every case now gives no mismatch, and tests/test_agc.py checks that a trip inside the hold-off window delays the next rise by one frame.
