@@ -8,7 +8,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 RUNS = {"duragc": "build/signoff/duragc", "duragc_array": "build/signoff/duragc_array"}
 CORNERS = ("tt", "ss_cold", "ff_hot")
 NETLISTS = {"duragc": "extracted array, other cells schematic", "duragc_array": "extracted layout"}
-SOURCES = {"model": "model, block runs of the extracted array and schematic cells", "ctrl": "RTL, Icarus",
+SOURCES = {"model": "Python model with block runs of the extracted array and schematic cells", "ctrl": "RTL, Icarus",
            "reset": "RTL, Icarus", "flow": "routed layout, OpenROAD"}
 
 KEY_ROWS = [
