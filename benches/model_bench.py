@@ -52,13 +52,14 @@ def simulate(name, deck, needs=()):
     if result.returncode != 0 or errors:
         raise measure.MeasureError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
     figures = printed(log)
-    missing = [figure for figure in needs if figure not in figures]
+    missing = [figure for figure in needs if not np.isfinite(figures.get(figure, np.nan))]
     if missing:
-        raise measure.MeasureError(f"{name}: not printed: {', '.join(missing)}")
+        raise measure.MeasureError(f"{name}: not printed as a number: {', '.join(missing)}")
     return folder, figures
 
 
 CODES = (1, 8, 16)
+# integrating capacitor of the noise bench's charge probe
 NOISE_CHARGE_CAPACITANCE = 3.2e-12
 
 

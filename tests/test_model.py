@@ -154,3 +154,17 @@ def test_trip_point_midway_and_at_range_ends():
 def test_printed_figures_and_garbled_lines():
     text = "gain = 1.5\nnoise_uv =  3e-2 \nbad = x1\n  ratio=0.2\n"
     assert model_bench.printed(text) == {"gain": 1.5, "noise_uv": 0.03, "ratio": 0.2}
+
+
+def test_block_run_without_a_needed_figure_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.control\necho \"value = nan\"\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    with pytest.raises(MeasureError):
+        model_bench.simulate("block", str(deck), ["value"])
+    with pytest.raises(MeasureError):
+        model_bench.simulate("block", str(deck), ["other"])
