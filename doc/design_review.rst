@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With attack = 0, one overload lowers k twice
      - risks agc_reach and agc_quiet
      - Trips ignored for max(attack + 1, 2) samples after each change
-     - model bench at every corner, rows agc_reach and agc_quiet, and the replay of the model's records in the ctrl bench (row ctrl_bench). At tt the 20 dB step settles at code 1, 103 samples after the step at attack 0 and 503 at attack 15, with no trip afterwards. The planted fault that loads the window with attack + 1 makes the replay miss 111 codes
+     - model bench at every corner, rows agc_reach and agc_quiet, and the replay of the model's records in the ctrl bench (row ctrl_bench). At tt the 20 dB step settles at code 1, 103 samples after the step at attack 0 and 503 at attack 15, with no trip afterwards. The planted fault that loads the window with attack + 1 makes the replay miss 98 codes (whole CI run)
    * - 9
      - At ff_hot the boosted gate reaches 3.0 to 3.8 V against the substrate, and a single pull-down cascode sees about 2.3 V
      - costs margin (reliability)
