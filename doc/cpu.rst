@@ -82,4 +82,4 @@ Tolerances
 
 reltol stays at 1e-4 and trtol at its default of 7 in every bench. At these settings the simulator now and then crosses a clock edge in steps too long for it, which leaves an error of up to about 1 mV in one held sample (doc/failures/edge-step-error.rst). trtol = 1 removed it in the one run where it was traced, at 51 % more CPU, which the budget cannot carry.
 
-The model bench, the controller's benches and the flow were added afterwards. In the whole CI run on a clean clone of the commit that added them, the model bench took 159, 160 and 136 s at tt, ss_cold and ff_hot, its planted comparator fault 138, 144 and 129 s, the flow 204 s and the controller's two benches 2 s, about 1,070 s of single-thread runs in all. The whole run needed 17,930 CPU-seconds of user time and 43 minutes on eight cores, against 17,431 CPU-seconds for the run before on the same machine. The difference is smaller than the added runs, because the main, gain, settle and startup benches, whose decks did not change, took less time in this run, so run-to-run spread from the sharing of cores is of the same size as the addition.
+The model bench, the controller's benches and the flow were added afterwards. In the whole CI run on a clean clone of the commit that added them, the model bench took 159, 160 and 136 s at tt, ss_cold and ff_hot, its planted comparator fault 138, 144 and 129 s, the flow 204 s and the controller's two benches 2 s, about 1,070 s of single-thread runs in all. The whole run needed 17,930 CPU-seconds of user time and 43 minutes on eight cores, against 17,431 CPU-seconds for the run before on the same machine. The difference is smaller than the added runs, because the main, gain, settle and startup benches, whose decks did not change, took less time in this run, so run-to-run spread from the sharing of cores is of the same size as the addition. A second whole run on a clean clone of a later commit, which changed only a test, the model bench's check of its block figures and documents, gave the same figures with 18,208 CPU-seconds and 44 minutes.
