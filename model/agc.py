@@ -18,7 +18,11 @@ class Controller:
         self.reset()
 
     def reset(self):
-        self.k = K_RESET
+        return self.load(K_RESET)
+
+    def load(self, k):
+        """Set k with every counter and flag cleared, as reset and manual mode do."""
+        self.k = k
         self.holdoff = 0
         self.frame = 0
         self.tripped = False
@@ -28,12 +32,7 @@ class Controller:
     def step(self, trip, agc_en, k_set, attack, release):
         trip = bool(trip)
         if not agc_en:
-            self.k = k_set
-            self.holdoff = 0
-            self.frame = 0
-            self.tripped = False
-            self.quiet = 0
-            return self.k
+            return self.load(k_set)
 
         frame_end = self.frame == FRAME - 1
         quiet_end = frame_end and not self.tripped and not trip

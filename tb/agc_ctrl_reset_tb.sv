@@ -14,16 +14,7 @@ module agc_ctrl_reset_tb;
     logic [7:0] release_frames = 8'd0;
     logic [3:0] k;
 
-    agc_ctrl dut (
-        .clk(clk),
-        .rst_n(rst_n),
-        .trip(trip),
-        .agc_en(agc_en),
-        .k_set(k_set),
-        .attack(attack),
-        .release_frames(release_frames),
-        .k(k)
-    );
+    agc_ctrl dut (.*);
 
     always #HALF_PERIOD clk = ~clk;
 
