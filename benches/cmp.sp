@@ -32,11 +32,15 @@ set num_threads=1
 save v(p2e) v(strobe) v(trip1) v(trip2) v(inp1) v(inn1) v(inp2) v(inn2) v(refps1) v(refns1) v(refps2) v(refns2)
 + v(xhigh.xcmp.ap) v(xhigh.xcmp.an) v(xhigh.xcmp.lp) v(xhigh.xcmp.ln) v(xhigh.xcmp.tail) v(xhigh.xcmp.dp)
 + v(xhigh.xcmp.dn) v(xhigh.xcmp.sp) v(xhigh.xcmp.sn) v(xhigh.xcmp.snb) v(xhigh.xcmp.spb) v(xhigh.xcmp.setm)
-+ v(xhigh.xcmp.resetm) v(xhigh.xcmp.setb) v(xhigh.xcmp.resetb) v(xhigh.xcmp.tripm) v(xhigh.xcmp.tripbm) v(xhigh.tripb)
++ v(xhigh.xcmp.resetm) v(xhigh.xcmp.setn) v(xhigh.xcmp.resetn) v(xhigh.aboveb) v(xhigh.belowb)
++ v(xhigh.strobe_neg) v(xhigh.xtrip.strobeb) v(xhigh.xtrip.strobed) v(xhigh.xtrip.x) v(xhigh.xtrip.xb)
++ v(xhigh.xtrip.fw_eff) v(xhigh.xtrip.snb) v(xhigh.xtrip.sn1) v(xhigh.xtrip.sn2) v(xhigh.xtrip.set)
++ v(xhigh.xtrip.setm) v(xhigh.xtrip.resm) v(xhigh.xtrip.reset) v(xhigh.xtrip.resn) v(xhigh.xtrip.qm)
++ v(xhigh.xtrip.q) v(xhigh.xtrip.qbm) v(xhigh.xtrip.qb) v(xhigh.xtrip.tripb)
 run
 
-* extremes of every node inside one comparator, read by the post script
-foreach node xhigh.xcmp.ap xhigh.xcmp.an xhigh.xcmp.lp xhigh.xcmp.ln xhigh.xcmp.tail xhigh.xcmp.dp xhigh.xcmp.dn xhigh.xcmp.sp xhigh.xcmp.sn xhigh.xcmp.snb xhigh.xcmp.spb xhigh.xcmp.setm xhigh.xcmp.resetm xhigh.xcmp.setb xhigh.xcmp.resetb xhigh.xcmp.tripm xhigh.xcmp.tripbm trip1 xhigh.tripb
+* extremes of every node inside one comparator and its trip latch, read by the post script
+foreach node xhigh.xcmp.ap xhigh.xcmp.an xhigh.xcmp.lp xhigh.xcmp.ln xhigh.xcmp.tail xhigh.xcmp.dp xhigh.xcmp.dn xhigh.xcmp.sp xhigh.xcmp.sn xhigh.xcmp.snb xhigh.xcmp.spb xhigh.xcmp.setm xhigh.xcmp.resetm xhigh.xcmp.setn xhigh.xcmp.resetn xhigh.aboveb xhigh.belowb xhigh.strobe_neg xhigh.xtrip.strobeb xhigh.xtrip.strobed xhigh.xtrip.x xhigh.xtrip.xb xhigh.xtrip.fw_eff xhigh.xtrip.snb xhigh.xtrip.sn1 xhigh.xtrip.sn2 xhigh.xtrip.set xhigh.xtrip.setm xhigh.xtrip.resm xhigh.xtrip.reset xhigh.xtrip.resn xhigh.xtrip.qm xhigh.xtrip.q xhigh.xtrip.qbm xhigh.xtrip.qb xhigh.xtrip.tripb trip1
   let top = maximum(v($node))
   let bottom = minimum(v($node))
   echo extreme $node $&top $&bottom

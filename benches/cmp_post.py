@@ -14,7 +14,9 @@ CASES = 3
 SATURATED = 3
 CELL = "duragc_cmp"
 PATH = "xhigh.xcmp"
-OUTPUTS = ("trip1", "xhigh.tripb")
+LATCH = "duragc_trip"
+LATCH_PATH = "xhigh.xtrip"
+OUTPUTS = ("trip1", "xhigh.aboveb", "xhigh.belowb", "xhigh.strobe_neg")
 
 
 def sample_instants(time, p2e, strobe, vdd):
@@ -126,7 +128,7 @@ def main():
 
     text = measure.netlist_text(folder)
     extremes = read_extremes(os.path.join(folder, "run.log"))
-    nodes = comparator_nodes(text, CELL, PATH) + list(OUTPUTS)
+    nodes = comparator_nodes(text, CELL, PATH) + comparator_nodes(text, LATCH, LATCH_PATH) + list(OUTPUTS)
     sampling = [f"{PATH}.{name}" for name in ("lp", "ln", "ap", "an")]
 
     measure.report({
