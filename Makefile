@@ -1,4 +1,4 @@
-CELLS := duragc_bootsw duragc_ota duragc_cmfb duragc_array duragc_cmp duragc_bias duragc_clkgen duragc_dec
+CELLS := duragc_bootsw duragc_ota duragc_cmfb duragc_array duragc_cmp duragc_trip duragc_bias duragc_clkgen duragc_dec
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -35,7 +35,7 @@ sim: netlists layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the agc_ctrl replay cases from the model, with the ideal channel
+# the agc_ctrl replay cases from the model channel, with the parameters saved at tt
 ctrl-cases:
 	$(PYTHON) tests/cases/make_ctrl_cases.py
 

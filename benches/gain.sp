@@ -40,8 +40,10 @@ xbk0 k0s 0 0 vddb vddb k0 sky130_fd_sc_hd__buf_2
 xbk1 k1s 0 0 vddb vddb k1 sky130_fd_sc_hd__buf_2
 xbk2 k2s 0 0 vddb vddb k2 sky130_fd_sc_hd__buf_2
 xbk3 k3s 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
+vfw fws 0 {vdd}
+xbfw fws 0 0 vddb vddb fw sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 trip duragc_chan
+xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 fw trip duragc_chan
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 

@@ -27,7 +27,7 @@ bn inns 0 v={vdd/2-v(sig)/2}
 rinp inps vinp 1k
 rinn inns vinn 1k
 
-* clock and code through kit buffers
+* clock, code and fw through kit buffers
 vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
 xbclk clks 0 0 vddb vddb clk sky130_fd_sc_hd__buf_4
 vk0 k0s 0 pwl(0 {vdd} {tstep+per/2-21n} {vdd} {tstep+per/2-20n} 0)
@@ -38,17 +38,19 @@ xbk0 k0s 0 0 vddb vddb k0 sky130_fd_sc_hd__buf_2
 xbk1 k1s 0 0 vddb vddb k1 sky130_fd_sc_hd__buf_2
 xbk2 k2s 0 0 vddb vddb k2 sky130_fd_sc_hd__buf_2
 xbk3 k3s 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
+vfw fws 0 {vdd}
+xbfw fws 0 0 vddb vddb fw sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 trip duragc_chan
+xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 fw trip duragc_chan
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
 .control
 set num_threads=1
-save v(voutp) v(voutn) v(sig) v(trip) v(xdut.p2) v(xdut.p1e) i(vdd) v(vthp) v(vthn)
+save v(voutp) v(voutn) v(sig) v(trip) v(fw) v(xdut.p2) v(xdut.p1e) i(vdd) v(vthp) v(vthn)
 tran 50n 360.1u 0 250n
 set wr_singlescale
 set wr_vecnames
-wrdata main.dat v(voutp) v(voutn) v(sig) v(trip) v(xdut.p2) v(xdut.p1e) i(vdd) v(vthp) v(vthn)
+wrdata main.dat v(voutp) v(voutn) v(sig) v(trip) v(fw) v(xdut.p2) v(xdut.p1e) i(vdd) v(vthp) v(vthn)
 .endc
 .end

@@ -15,12 +15,14 @@ DETECTOR_GUARD = 0.010
 TRIP_DELAY = 1e-6
 
 
-def judge(sampled_input, held, expected_gain, trip, vth, vdd):
-    """Counts held samples off their expected value and wrong detector decisions."""
+def judge(sampled_input, held, expected_gain, trip, vth, vdd, full_wave=False):
+    """Counts held samples off their expected value and wrong detector decisions. In full-wave
+    mode the detector compares |held| with vth."""
     expected = expected_gain * sampled_input
     wrong_value = np.abs(held - expected) > TOLERANCE_REL * np.abs(expected) + TOLERANCE_ABS
-    judged = np.abs(held - vth) > DETECTOR_GUARD
-    wrong_decision = judged & ((trip > vdd / 2) != (held > vth))
+    detected = np.where(full_wave, np.abs(held), held)
+    judged = np.abs(detected - vth) > DETECTOR_GUARD
+    wrong_decision = judged & ((trip > vdd / 2) != (detected > vth))
     return int(wrong_value.sum()), int(wrong_decision.sum()), np.abs(held - expected)
 
 
@@ -40,7 +42,8 @@ def main():
     gains[NTONE + NDC + 1:] = GAIN_AFTER
     trip = measure.value_at(time, measure.column(table, "v(trip)"), held_at + TRIP_DELAY)
     vth = measure.value_at(time, measure.column(table, "v(vthp)") - measure.column(table, "v(vthn)"), held_at)
-    wrong_values, wrong_decisions, error = judge(sampled_input, held, gains, trip, vth, vdd)
+    full_wave = measure.value_at(time, measure.column(table, "v(fw)"), held_at) > vdd / 2
+    wrong_values, wrong_decisions, error = judge(sampled_input, held, gains, trip, vth, vdd, full_wave)
 
     period = np.median(np.diff(held_at))
     current = measure.mean_over(time, -measure.column(table, "i(vdd)"), held_at[0], held_at[0] + round((held_at[-1] - held_at[0]) / period) * period)

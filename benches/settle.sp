@@ -30,8 +30,10 @@ vclk clks 0 pwl(0 0 0.1u 0 0.101u {vdd} 5.1u {vdd} 5.101u 0 10.1u 0 10.101u {vdd
 xbclk clks 0 0 vddb vddb clk sky130_fd_sc_hd__buf_4
 xbk clkk 0 0 vddb vddb kone sky130_fd_sc_hd__buf_2
 vkone clkk 0 {vdd}
+vfw fws 0 {vdd}
+xbfw fws 0 0 vddb vddb fw sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk kone kone kone kone trip duragc_chan
+xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk kone kone kone kone fw trip duragc_chan
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 

@@ -24,8 +24,10 @@ vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
 xbclk clks 0 0 vddb vddb clk sky130_fd_sc_hd__buf_4
 vkzero kzs 0 0
 xbk kzs 0 0 vddb vddb kzero sky130_fd_sc_hd__buf_2
+vfw fws 0 {vdd}
+xbfw fws 0 0 vddb vddb fw sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk kzero kzero kzero kzero trip duragc_chan
+xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk kzero kzero kzero kzero fw trip duragc_chan
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 

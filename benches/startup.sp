@@ -23,8 +23,9 @@ vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
 xbclk clks 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 xbhi vdd 0 0 vdd vdd khigh sky130_fd_sc_hd__buf_2
 xblo 0 0 0 vdd vdd klow sky130_fd_sc_hd__buf_2
+xbfw vdd 0 0 vdd vdd fw sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk klow khigh khigh khigh trip duragc_chan
+xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk klow khigh khigh khigh fw trip duragc_chan
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 

@@ -26,8 +26,10 @@ vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
 xbclk clks 0 0 vddb vddb clk sky130_fd_sc_hd__buf_4
 vkone kones 0 {vdd}
 xbk kones 0 0 vddb vddb kone sky130_fd_sc_hd__buf_2
+vfw fws 0 {vdd}
+xbfw fws 0 0 vddb vddb fw sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk kone kone kone kone trip duragc_chan
+xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk kone kone kone kone fw trip duragc_chan
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 

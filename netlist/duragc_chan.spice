@@ -1,6 +1,6 @@
 * duragc_chan: the whole channel above the leaf cells
 
-.subckt duragc_chan vdd vss vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 trip
+.subckt duragc_chan vdd vss vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 fw trip
 
 * clocks and code
 xclk vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb pth pthb strobe duragc_clkgen
@@ -21,6 +21,9 @@ xcmfb vdd vss voutp voutn vcm vcmfb ibn p1 p1b p2 p2b duragc_cmfb
 xbias vdd vss ibias ibn ibcas duragc_bias
 
 * level detector
-xcmp vdd vss voutp voutn vthp vthn vcm p2 p2b p2e p2eb pth pthb strobe trip tripb duragc_cmp
+* xcmpn sees the outputs crossed, so it decides voutn - voutp > vthp - vthn
+xcmp vdd vss voutp voutn vthp vthn vcm p2 p2b p2e p2eb pth pthb strobe abp blp duragc_cmp
+xcmpn vdd vss voutn voutp vthp vthn vcm p2 p2b p2e p2eb pth pthb strobe_neg abn bln duragc_cmp
+xtrip vdd vss fw strobe strobe_neg abp blp abn bln trip duragc_trip
 
 .ends duragc_chan

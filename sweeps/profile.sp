@@ -19,15 +19,17 @@ bn inns 0 v={vdd/2-v(sig)/2}
 rinp inps vinp 1k
 rinn inns vinn 1k
 
-* code 8 through kit buffers
+* code 8 and fw through kit buffers
 vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
 xbclk clks 0 0 vddb vddb clk sky130_fd_sc_hd__buf_4
 vkhigh khs 0 {vdd}
 vklow kls 0 0
 xbhigh khs 0 0 vddb vddb khigh sky130_fd_sc_hd__buf_2
 xblow kls 0 0 vddb vddb klow sky130_fd_sc_hd__buf_2
+vfw fws 0 {vdd}
+xbfw fws 0 0 vddb vddb fw sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk klow khigh khigh khigh trip duragc_chan
+xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk klow khigh khigh khigh fw trip duragc_chan
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
