@@ -59,6 +59,9 @@ def simulate(name, deck, needs=()):
 
 
 CODES = (1, 8, 16)
+MODES = (0, 1)
+ATTACKS = (0, 15)
+CHANNEL = os.path.join(ROOT, "netlist", "duragc_chan.spice")
 # integrating capacitor of the noise bench's charge probe
 NOISE_CHARGE_CAPACITANCE = 3.2e-12
 
@@ -97,11 +100,10 @@ def leakage():
     return simulate("leak", "benches/model/leak.sp", ["leak_a"])[1]["leak_a"]
 
 
-def trip_offset(vdd):
-    """Trip point less the threshold, from the bisection's decisions: midway between the
-    highest input decided low and the lowest decided high, or the end of the tested range
-    where every decision went one way."""
-    folder, _ = simulate("cmp", "benches/model/cmp.sp")
+def comparator(vdd):
+    """Trip offsets of xcmp and of the crossed xcmpn, each its trip point less the threshold,
+    and the capacitance that one comparator puts on each output in hold."""
+    folder, figures = simulate("cmp", "benches/model/cmp.sp", ["c_hold_p_ff", "c_hold_n_ff"])
     table = measure.read_wrdata(os.path.join(folder, "cmp.dat"))
     time = measure.column(table, "time")
     samples, strobes = sample_instants(time, measure.column(table, "v(p2e)"), measure.column(table, "v(strobe)"), vdd)
@@ -110,23 +112,68 @@ def trip_offset(vdd):
     samples, read_at = samples[keep][1:], read_at[keep][1:]
     if samples.size < 10:
         raise measure.MeasureError(f"{samples.size} comparator decisions, expected 14")
-    decisions = measure.value_at(time, measure.column(table, "v(trip)"), read_at) > vdd / 2
 
     def differential(plus, minus):
         return measure.value_at(time, measure.column(table, plus) - measure.column(table, minus), samples)
 
-    return trip_point(differential("v(inp)", "v(inn)") - differential("v(refps)", "v(refns)"), decisions)
+    offsets = []
+    for side in ("pos", "neg"):
+        decisions = measure.value_at(time, measure.column(table, f"v(trip{side})"), read_at) > vdd / 2
+        tested = differential(f"v(inp{side})", f"v(inn{side})") - differential(f"v(refps{side})", f"v(refns{side})")
+        offsets.append(trip_point(tested, decisions))
+    return offsets[0], offsets[1], 1e-15 * (figures["c_hold_p_ff"] + figures["c_hold_n_ff"]) / 2
 
 
 def trip_point(offsets, decisions):
+    """Midway between the highest input decided low and the lowest decided high, or the end
+    of the tested range where every decision went one way. The bisection steps down after a
+    decision high and up after one low, so a record that does otherwise was read from other
+    decisions than those that drove it, and fails."""
     offsets, decisions = np.asarray(offsets, dtype=float), np.asarray(decisions, dtype=bool)
     if offsets.size == 0 or offsets.size != decisions.size:
         raise measure.MeasureError("no comparator decisions to read")
+    steps = np.diff(offsets)
+    against = (decisions[:-1] & (steps > 0)) | (~decisions[:-1] & (steps < 0))
+    if against.any():
+        raise measure.MeasureError(f"{against.sum()} bisection steps against the decisions read")
     if decisions.all():
         return offsets.min()
     if not decisions.any():
         return offsets.max()
     return (offsets[~decisions].max() + offsets[decisions].min()) / 2
+
+
+def logical_lines(text):
+    """SPICE lines with their continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def comparators_in_hold():
+    """duragc_cmp instances of the channel whose sampling switches run on p2. The crossed
+    comparator samples in hold whatever fw is, because fw gates only its strobe."""
+    header = [line.split() for line in logical_lines(open(environment("SIGNOFF_NETLIST")).read())]
+    ports = next((words[2:] for words in header if words[:2] == [".subckt", "duragc_cmp"]), None)
+    if ports is None or "p2" not in ports:
+        raise measure.MeasureError("no duragc_cmp with a p2 port in the netlist")
+    count = 0
+    inside = False
+    for line in logical_lines(open(CHANNEL).read()):
+        words = [word for word in line.split() if "=" not in word]
+        if words[:2] == [".subckt", "duragc_chan"]:
+            inside = True
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[-1] == "duragc_cmp" and len(words) == len(ports) + 2:
+            count += words[1 + ports.index("p2")] == "p2"
+    if count == 0:
+        raise measure.MeasureError(f"{CHANNEL}: no comparator samples in p2")
+    return count
 
 
 def transistor_gains(vdd):
@@ -143,32 +190,55 @@ def transistor_gains(vdd):
     return (held[chosen] - zero) / source[chosen]
 
 
+def agc_figures(steps):
+    """Figures of the step records, keyed by (fw, attack). The rows judge the worst of them."""
+    figures = {
+        "agc_reach_samples": max(step.reach for step in steps.values()),
+        "agc_trips_after": max(step.trips_after for step in steps.values()),
+    }
+    for (fw, attack), step in steps.items():
+        figures[f"agc_reach_fw{fw}_attack{attack}"] = step.reach
+        figures[f"agc_trips_after_fw{fw}_attack{attack}"] = step.trips_after
+        figures[f"agc_target_code_fw{fw}_attack{attack}"] = step.target
+    return figures
+
+
+def asymmetric_figures(asymmetric):
+    """Figures of the asymmetric records, keyed by fw."""
+    figures = {}
+    for fw, record in asymmetric.items():
+        figures[f"asym_over_fw{fw}"] = record.over
+        figures[f"asym_trips_fw{fw}"] = record.trips
+        figures[f"asym_code_fw{fw}"] = record.code
+        figures[f"asym_settled_fw{fw}"] = record.settled
+
+    # the datasheet's names for the half-wave record
+    figures["halfwave_trips"] = asymmetric[0].trips
+    figures["halfwave_over_full_scale"] = asymmetric[0].over
+    return figures
+
+
 def main():
     vdd = measure.environment_vdd()
     sampled_charge, hold_noise = noise()
-    channel = Channel(opamp(), array(), sampled_charge, hold_noise, leakage(), trip_offset(vdd))
+    trip_offset_pos, trip_offset_neg, c_comparator = comparator(vdd)
+    channel = Channel(opamp(), array(), sampled_charge, hold_noise, leakage(), trip_offset_pos, trip_offset_neg,
+                      c_comparator, comparators_in_hold())
     measured = transistor_gains(vdd)
     modelled = np.array([channel.gain(code) for code in CODES])
     differences = 100 * (modelled / measured - 1)
 
-    steps = {attack: records.agc_step(channel, attack) for attack in (0, 15)}
-    halfwave_trips, halfwave_over, _ = records.half_wave(channel)
+    steps = {(fw, attack): records.agc_step(channel, attack, fw) for fw in MODES for attack in ATTACKS}
+    asymmetric = {fw: records.asymmetric(channel, fw) for fw in MODES}
     sndr = {code: records.sndr_curve(channel, code, [-1.0])[0] for code in (1, 16)}
 
     figures = {"gain_err_pct": np.abs(differences).max()}
     for code, model_gain, transistor_gain in zip(CODES, modelled, measured):
         figures[f"gain{code}_model"] = model_gain
         figures[f"gain{code}_transistors"] = transistor_gain
-    # the rows judge the worse of the two attack settings
-    figures["agc_reach_samples"] = max(step.reach for step in steps.values())
-    figures["agc_trips_after"] = max(step.trips_after for step in steps.values())
-    for attack, step in steps.items():
-        figures[f"agc_reach_attack{attack}"] = step.reach
-        figures[f"agc_trips_after_attack{attack}"] = step.trips_after
-        figures[f"agc_target_code_attack{attack}"] = step.target
+    figures.update(agc_figures(steps))
+    figures.update(asymmetric_figures(asymmetric))
     figures.update({
-        "halfwave_trips": halfwave_trips,
-        "halfwave_over_full_scale": halfwave_over,
         "sndr_code1_db": sndr[1],
         "sndr_code16_db": sndr[16],
         "a0_db": 20 * np.log10(channel.opamp.gain(0.0)),
@@ -177,11 +247,14 @@ def main():
         "tau_ns": 1e9 * channel.time_constant(),
         "slew_v_per_us": 1e-6 * channel.slew_rate(),
         "beta": channel.array.beta,
+        "c_comparator_ff": 1e15 * channel.c_comparator,
+        "comparators_in_hold": channel.comparators,
         "noise_out_uv": 1e6 * channel.noise(),
         "noise_in16_uv": 1e6 * channel.noise() / channel.gain(16),
         "droop_mv_per_ms": abs(channel.droop(1.0)),
         "offset16_uv": 1e6 * channel.offset(16),
-        "trip_offset_mv": 1e3 * channel.trip_offset,
+        "trip_offset_pos_mv": 1e3 * channel.trip_offset_pos,
+        "trip_offset_neg_mv": 1e3 * channel.trip_offset_neg,
     })
     measure.report(figures)
     save(channel, figures)

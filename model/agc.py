@@ -63,6 +63,11 @@ def ideal(k, vin):
     return (k + 1) * vin
 
 
+def above(vth):
+    """Half-wave detector with no offset."""
+    return lambda held: held > vth
+
+
 def per_sample(value, count, name):
     if np.ndim(value) == 0:
         return [int(value)] * count
@@ -79,12 +84,14 @@ class Run:
     trips: list = field(default_factory=list)
 
 
-def run(vin_samples, channel=ideal, vth=0.5, attack=0, release=0, agc_en=1, k_set=15, rst_n=1):
+def run(vin_samples, channel=ideal, detect=above(0.5), attack=0, release=0, agc_en=1, k_set=15, rst_n=1):
     """Closed loop of channel, level detector and controller.
 
-    attack, release, agc_en, k_set and rst_n are each one value or one per sample. The result
-    holds one row per falling edge (rst_n, trip, agc_en, k_set, attack, release, k after the
-    edge) for the replay, and per sample the code used, the held output and the detector's trip.
+    channel maps the code k and an input sample to the held sample, and detect maps the held
+    sample to the detector's decision. attack, release, agc_en, k_set and rst_n are each one
+    value or one per sample. The result holds one row per falling edge (rst_n, trip, agc_en,
+    k_set, attack, release, k after the edge) for the replay, and per sample the code used,
+    the held output and the detector's trip.
     """
     count = len(vin_samples)
     attack = per_sample(attack, count, "attack")
@@ -109,6 +116,6 @@ def run(vin_samples, channel=ideal, vth=0.5, attack=0, release=0, agc_en=1, k_se
             k = controller.reset()
         result.rows.append((rst_n[n], int(detected), agc_en[n], k_set[n], attack[n], release[n], k))
 
-        detected = int(held > vth)
+        detected = int(detect(held))
         result.trips.append(detected)
     return result

@@ -10,9 +10,9 @@ FULL_SCALE = 1.0
 MIM_SIGMA_AREA = 0.0047
 UNIT_AREA_UM2 = 9.85 * 9.85
 
-# loads on each output in hold besides the feedback path: bench load, comparator sampling
-# capacitor, cmfb sense capacitor
-OUTPUT_LOAD = 1e-12 + 200e-15 + 100e-15
+# loads on each output in hold besides the feedback path and the comparators
+BENCH_LOAD = 1e-12
+CMFB_SENSE = 100e-15
 HOLD_TIME = 4.98e-6
 
 
@@ -69,7 +69,10 @@ class Channel:
     sampled_charge: float = 0.0
     hold_noise: float = 0.0
     leakage: float = 0.0
-    trip_offset: float = 0.0
+    trip_offset_pos: float = 0.0
+    trip_offset_neg: float = 0.0
+    c_comparator: float = 0.0
+    comparators: int = 2
 
     def held(self, code, vin, c_sampling=None):
         """Held differential output at the end of hold, without noise: charge balance on the
@@ -93,8 +96,11 @@ class Channel:
         return (self.held(code, vin) - self.held(code, 0.0)) / vin
 
     def load(self):
+        """Capacitance on each output in hold. Every comparator samples in hold whatever the
+        mode, because only the strobe of the crossed one is gated by fw."""
         series = self.array.c_feedback * (1 - self.array.beta)
-        return OUTPUT_LOAD + self.opamp.c_own + series
+        comparators = self.comparators * self.c_comparator
+        return BENCH_LOAD + CMFB_SENSE + comparators + self.opamp.c_own + series
 
     def time_constant(self):
         return self.load() / (self.array.beta * self.opamp.gm)
@@ -128,8 +134,12 @@ class Channel:
         sampling (kT/C of the summing node and the opamp's noise), and the opamp's noise in hold."""
         return np.hypot(self.sampled_charge / self.array.c_feedback, self.hold_noise)
 
-    def trips(self, held, vth):
-        return held > vth + self.trip_offset
+    def trips(self, held, vth, fw=0):
+        """Detector decision on held samples: held > vth for the positive comparator, and in
+        full-wave mode also -held > vth for the crossed one, each with its own trip offset."""
+        positive = np.asarray(held) > vth + self.trip_offset_pos
+        negative = -np.asarray(held) > vth + self.trip_offset_neg
+        return positive | (bool(fw) & negative)
 
 
 def parameters(channel):
@@ -139,7 +149,9 @@ def parameters(channel):
         "array": {"c_feedback": channel.array.c_feedback, "c_sampling": list(channel.array.c_sampling),
                   "c_summing": channel.array.c_summing},
         "sampled_charge": channel.sampled_charge, "hold_noise": channel.hold_noise,
-        "leakage": channel.leakage, "trip_offset": channel.trip_offset,
+        "leakage": channel.leakage, "trip_offset_pos": channel.trip_offset_pos,
+        "trip_offset_neg": channel.trip_offset_neg, "c_comparator": channel.c_comparator,
+        "comparators": channel.comparators,
     }
 
 
@@ -150,7 +162,8 @@ def load(path):
     array = saved["array"]
     return Channel(Opamp(**saved["opamp"]),
                    Array(array["c_feedback"], np.array(array["c_sampling"]), array["c_summing"]),
-                   saved["sampled_charge"], saved["hold_noise"], saved["leakage"], saved["trip_offset"])
+                   saved["sampled_charge"], saved["hold_noise"], saved["leakage"], saved["trip_offset_pos"],
+                   saved["trip_offset_neg"], saved["c_comparator"], saved["comparators"])
 
 
 def mismatched_sampling(array, rng):

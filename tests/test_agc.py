@@ -111,7 +111,7 @@ def test_trip_restarts_the_quiet_count():
 
 
 def test_trip_inside_the_window_blocks_the_rise():
-    rows = make_ctrl_cases.burst_in_window(agc.ideal, 0.5).rows
+    rows = make_ctrl_cases.burst_in_window(agc.ideal, agc.above(0.5)).rows
     codes = [row[6] for row in rows]
     trips = [index for index, row in enumerate(rows) if row[1]]
     takeover = 10
@@ -134,7 +134,7 @@ def test_reset_restarts_the_frame():
 def test_trip_acts_on_the_second_sample_after():
     vin = np.zeros(40)
     vin[10] = 1.0
-    result = agc.run(vin, vth=0.5, attack=0, release=255)
+    result = agc.run(vin, detect=agc.above(0.5), attack=0, release=255)
     assert result.trips[10] == 1
     assert result.rows[11][1] == 1
     assert result.k[11] == 15
@@ -142,9 +142,9 @@ def test_trip_acts_on_the_second_sample_after():
 
 
 def test_runner_uses_the_channel_it_is_given():
-    result = agc.run(np.full(20, 0.1), channel=lambda k, vin: -1.0, vth=0.5)
+    result = agc.run(np.full(20, 0.1), channel=lambda k, vin: -1.0)
     assert set(result.k) == {15}
-    result = agc.run(np.full(20, 0.1), channel=lambda k, vin: 1.0, vth=0.5, attack=0)
+    result = agc.run(np.full(20, 0.1), channel=lambda k, vin: 1.0, attack=0)
     assert result.k[-1] < 15
 
 
@@ -160,3 +160,9 @@ def test_committed_cases_are_current(tmp_path):
     assert written == committed
     for name in written:
         assert filecmp.cmp(os.path.join(tmp_path, name), os.path.join(CASES, name), shallow=False), name
+
+
+def test_runner_uses_the_detector_it_is_given():
+    negative = agc.run(np.full(20, 0.1), channel=lambda k, vin: -1.0, detect=lambda held: -held > 0.5, attack=0)
+    assert negative.trips[0] == 1
+    assert negative.k[-1] < 15

@@ -1,10 +1,12 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 import model_bench
 from measure import MeasureError
 from model import records
-from model.channel import (HOLD_TIME, MIM_SIGMA_AREA, UNIT_AREA_UM2, Array, Channel, Opamp,
+from model.channel import (FULL_SCALE, HOLD_TIME, MIM_SIGMA_AREA, UNIT_AREA_UM2, Array, Channel, Opamp,
                            mismatched_sampling, sndr_db)
 
 CU = 200e-15
@@ -49,11 +51,18 @@ def test_opamp_rejects_a_folded_transfer():
 
 
 def test_time_constant_and_slew():
-    channel = Channel(linear_opamp(gm=300e-6, slew=10e-6), ideal_array(parasitic=0.0))
+    channel = Channel(linear_opamp(gm=300e-6, slew=10e-6), ideal_array(parasitic=0.0), c_comparator=CU)
     beta = 1 / 17
-    load = 1.3e-12 + CU * (1 - beta)
+    load = 1.1e-12 + 2 * CU + CU * (1 - beta)
     assert channel.time_constant() == pytest.approx(load / (beta * 300e-6))
     assert channel.slew_rate() == pytest.approx(2 * 10e-6 / load)
+
+
+def test_every_comparator_loads_the_outputs():
+    one, two = (Channel(linear_opamp(gm=300e-6), ideal_array(), c_comparator=0.4e-12, comparators=count)
+                for count in (1, 2))
+    assert two.load() - one.load() == pytest.approx(0.4e-12)
+    assert two.time_constant() - one.time_constant() == pytest.approx(0.4e-12 / (one.array.beta * 300e-6))
 
 
 def test_settling_small_step_is_single_pole():
@@ -85,9 +94,26 @@ def test_droop_scales_with_output():
 
 
 def test_trip_uses_the_offset():
-    channel = Channel(linear_opamp(), ideal_array(), trip_offset=-0.01)
+    channel = Channel(linear_opamp(), ideal_array(), trip_offset_pos=-0.01)
     assert channel.trips(0.495, 0.5)
     assert not channel.trips(0.489, 0.5)
+
+
+def test_negative_sample_trips_only_in_full_wave_mode():
+    channel = Channel(linear_opamp(), ideal_array())
+    assert not channel.trips(-0.6, 0.5, fw=0)
+    assert channel.trips(-0.6, 0.5, fw=1)
+    assert not channel.trips(-0.4, 0.5, fw=1)
+    assert channel.trips(0.6, 0.5, fw=0) and channel.trips(0.6, 0.5, fw=1)
+    assert list(channel.trips(np.array([0.6, 0.0, -0.6]), 0.5, fw=1)) == [True, False, True]
+
+
+def test_each_comparator_has_its_own_offset():
+    channel = Channel(linear_opamp(), ideal_array(), trip_offset_pos=-0.01, trip_offset_neg=0.02)
+    assert channel.trips(0.495, 0.5, fw=1)
+    assert not channel.trips(-0.515, 0.5, fw=1)
+    assert channel.trips(-0.525, 0.5, fw=1)
+    assert not channel.trips(0.485, 0.5, fw=1)
 
 
 def test_mismatch_draw_has_the_kit_sigma():
@@ -127,17 +153,83 @@ def test_agc_step_reaches_code_one_and_stays_quiet():
 
 
 def test_agc_step_with_a_detector_tripping_at_zero():
-    channel = Channel(linear_opamp(1e9), ideal_array(), trip_offset=-0.5)
-    step = records.agc_step(channel, attack=15)
-    assert step.trips_after > 0
+    channel = Channel(linear_opamp(1e9), ideal_array(), trip_offset_pos=-0.5)
+    for fw in (0, 1):
+        step = records.agc_step(channel, attack=15, fw=fw)
+        assert step.trips_after > 0
 
 
-def test_half_wave_does_not_trip_on_negative_peaks():
+def test_agc_step_in_full_wave_mode_reaches_the_same_code():
     channel = Channel(linear_opamp(1e9), ideal_array())
-    trips, over, held = records.half_wave(channel)
-    assert trips == 0
-    assert over > 0
-    assert held.min() == pytest.approx(-1.2, abs=0.01)
+    step = records.agc_step(channel, attack=0, fw=1)
+    assert step.target == 1
+    assert 0 < step.reach < 1024
+    assert step.trips_after == 0
+
+
+def test_target_code_in_full_wave_mode_sees_negative_peaks():
+    channel = Channel(linear_opamp(1e9), ideal_array())
+    vin = np.array([0.02, -0.11])
+    assert records.target_code(channel, vin, fw=0) == 16
+    assert records.target_code(channel, vin, fw=1) == 4
+
+
+def test_code_settles_after_its_last_change():
+    assert records.settled_from(np.array([16, 16, 15, 15, 14, 14, 14])) == 4
+    assert records.settled_from(np.array([16, 15, 16, 16])) == 2
+    assert records.settled_from(np.full(5, 16)) == 0
+
+
+def test_asymmetric_record_clips_only_in_half_wave_mode():
+    channel = Channel(linear_opamp(1e9), ideal_array())
+    half = records.asymmetric(channel, fw=0)
+    assert half.trips == 0
+    assert half.code == 16 and half.settled == 0
+    assert half.over == np.sum(np.abs(half.held) > FULL_SCALE) > 0
+    assert half.held.min() == pytest.approx(-1.2, abs=0.01)
+
+    # negative peaks of 1.2 N / 16 stay below 0.5 V from code 6
+    full = records.asymmetric(channel, fw=1)
+    assert full.trips > 0
+    assert full.code == 6
+    assert 0 < full.settled < records.ASYMMETRIC_COUNT // 4
+    assert full.over == 0
+    assert np.all(full.codes[full.settled:] == 6)
+
+
+def test_asymmetric_record_too_short_to_settle_counts_every_sample():
+    channel = Channel(linear_opamp(1e9), ideal_array())
+    short = records.asymmetric(channel, fw=1, count=600)
+    assert short.settled > 300
+    assert short.over == np.sum(np.abs(short.held) > FULL_SCALE) > 0
+
+
+def step_stand_in(reach, trips_after, target=1):
+    return SimpleNamespace(reach=reach, trips_after=trips_after, target=target)
+
+
+@pytest.mark.parametrize("worst", [(0, 0), (0, 15), (1, 0), (1, 15)])
+def test_agc_rows_take_the_worst_case_in_either_order(worst):
+    cases = [(fw, attack) for fw in (0, 1) for attack in (0, 15)]
+    for order in (cases, cases[::-1]):
+        steps = {case: step_stand_in(900, 3) if case == worst else step_stand_in(100, 0) for case in order}
+        figures = model_bench.agc_figures(steps)
+        assert figures["agc_reach_samples"] == 900
+        assert figures["agc_trips_after"] == 3
+        fw, attack = worst
+        assert figures[f"agc_reach_fw{fw}_attack{attack}"] == 900
+    mixed = {(0, 0): step_stand_in(700, 0), (1, 15): step_stand_in(200, 2)}
+    assert model_bench.agc_figures(mixed)["agc_reach_samples"] == 700
+    assert model_bench.agc_figures(mixed)["agc_trips_after"] == 2
+
+
+def test_asymmetric_figures_of_both_modes():
+    records_by_mode = {0: SimpleNamespace(over=380, trips=0, code=16, settled=0),
+                       1: SimpleNamespace(over=0, trips=113, code=6, settled=468)}
+    figures = model_bench.asymmetric_figures(records_by_mode)
+    assert figures["asym_over_fw1"] == 0 and figures["asym_over_fw0"] == 380
+    assert figures["asym_code_fw1"] == 6 and figures["asym_trips_fw1"] == 113
+    assert figures["halfwave_trips"] == 0 and figures["halfwave_over_full_scale"] == 380
 
 
 def test_trip_point_midway_and_at_range_ends():
@@ -146,9 +238,42 @@ def test_trip_point_midway_and_at_range_ends():
     assert model_bench.trip_point(offsets, decisions) == pytest.approx((-0.375 - 0.3125) / 2)
     assert model_bench.trip_point(offsets[::-1], decisions[::-1]) == pytest.approx((-0.375 - 0.3125) / 2)
     assert model_bench.trip_point([0.1, -0.2], [1, 1]) == pytest.approx(-0.2)
-    assert model_bench.trip_point([0.1, -0.2], [0, 0]) == pytest.approx(0.1)
+    assert model_bench.trip_point([-0.2, 0.1], [0, 0]) == pytest.approx(0.1)
     with pytest.raises(MeasureError):
         model_bench.trip_point([], [])
+
+
+def test_trip_point_of_decisions_that_did_not_drive_the_bisection():
+    # every decision read high while the inputs rose, as from an output that never latched
+    with pytest.raises(MeasureError):
+        model_bench.trip_point([0.0, 0.5, 0.75, 0.875], [1, 1, 1, 1])
+    with pytest.raises(MeasureError):
+        model_bench.trip_point([0.0, -0.5, -0.25], [1, 1, 0])
+
+
+CELLS = """.subckt duragc_cmp vdd vss inp inn refp refn vcm p2 p2b p2e p2eb pth pthb strobe aboveb belowb
+.ends duragc_cmp
+"""
+
+
+def test_comparators_in_hold_follow_the_channel_netlist(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    channel = tmp_path / "chan.spice"
+    monkeypatch.setattr(model_bench, "CHANNEL", str(channel))
+    body = [".subckt duragc_chan vdd vss voutp voutn fw trip",
+            "xcmp vdd vss voutp voutn vthp vthn vcm p2 p2b p2e p2eb pth pthb strobe abp blp duragc_cmp",
+            "xcmpn vdd vss voutn voutp vthp vthn vcm p2 p2b p2e p2eb",
+            "+ pth pthb strobe_neg abn bln duragc_cmp",
+            ".ends duragc_chan"]
+    channel.write_text("\n".join(body) + "\n")
+    assert model_bench.comparators_in_hold() == 2
+    channel.write_text("\n".join(body).replace("vcm p2 p2b p2e p2eb\n", "vcm p2neg p2b p2e p2eb\n") + "\n")
+    assert model_bench.comparators_in_hold() == 1
+    channel.write_text(body[0] + "\n" + body[-1] + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.comparators_in_hold()
 
 
 def test_printed_figures_and_garbled_lines():

@@ -32,7 +32,7 @@ def reset_first(count):
     return rst_n
 
 
-def burst_in_window(channel, vth):
+def burst_in_window(channel, detect):
     # k = 7 by k_set, one clean frame raises it to 8, and samples 4 to 13 of the next frame overload
     takeover = 10
     count = takeover + 4 * agc.FRAME
@@ -41,17 +41,17 @@ def burst_in_window(channel, vth):
     vin[start + 4:start + 14] = 0.1
     agc_en = np.zeros(count, dtype=int)
     agc_en[takeover:] = 1
-    return agc.run(vin, channel, vth, attack=15, release=0, agc_en=agc_en, k_set=7, rst_n=reset_first(count))
+    return agc.run(vin, channel, detect, attack=15, release=0, agc_en=agc_en, k_set=7, rst_n=reset_first(count))
 
 
-def release_fast(channel, vth):
+def release_fast(channel, detect):
     # overload, recovery one code a frame up to 15, then hunting between two codes
     amplitudes = np.concatenate([np.full(1000, 0.3), np.full(18 * agc.FRAME, 0.02), np.full(12 * agc.FRAME, 0.04)])
     count = len(amplitudes)
-    return agc.run(tone(amplitudes), channel, vth, attack=15, release=0, rst_n=reset_first(count))
+    return agc.run(tone(amplitudes), channel, detect, attack=15, release=0, rst_n=reset_first(count))
 
 
-def release_slow(channel, vth):
+def release_slow(channel, detect):
     # the burst restarts the quiet count, and 256 quiet frames later k rises by one
     takeover = 8
     count = takeover + 259 * agc.FRAME + 64
@@ -59,10 +59,10 @@ def release_slow(channel, vth):
     vin[takeover + 2 * agc.FRAME + 20:takeover + 2 * agc.FRAME + 60] = 0.1
     agc_en = np.zeros(count, dtype=int)
     agc_en[takeover:] = 1
-    return agc.run(vin, channel, vth, attack=15, release=255, agc_en=agc_en, k_set=10, rst_n=reset_first(count))
+    return agc.run(vin, channel, detect, attack=15, release=255, agc_en=agc_en, k_set=10, rst_n=reset_first(count))
 
 
-def enable_changes(channel, vth):
+def enable_changes(channel, detect):
     codes = np.repeat(np.arange(16), 3)
     segments = [
         (len(codes), 0, codes, 0.0),
@@ -83,11 +83,11 @@ def enable_changes(channel, vth):
         vin += [level] * length
     count = RESET_EDGES + len(vin)
     pad = [0] * RESET_EDGES
-    return agc.run(np.array(pad + vin), channel, vth, attack=3, release=0,
+    return agc.run(np.array(pad + vin), channel, detect, attack=3, release=0,
                    agc_en=pad + agc_en, k_set=pad + k_set, rst_n=reset_first(count))
 
 
-def reset_in_frame(channel, vth):
+def reset_in_frame(channel, detect):
     # reset lands at sample 60 of the third frame, with the hold-off window open
     count = 8 * agc.FRAME
     vin = np.full(count, 0.06)
@@ -96,7 +96,7 @@ def reset_in_frame(channel, vth):
     vin[RESET_EDGES + 2 * agc.FRAME + 63:RESET_EDGES + 3 * agc.FRAME + 30] = 0.06
     rst_n = reset_first(count)
     rst_n[RESET_EDGES + 2 * agc.FRAME + 60:RESET_EDGES + 2 * agc.FRAME + 63] = 0
-    return agc.run(vin, channel, vth, attack=15, release=0, rst_n=rst_n)
+    return agc.run(vin, channel, detect, attack=15, release=0, rst_n=rst_n)
 
 
 def random_rows(seed=1, segments=120):
@@ -122,22 +122,27 @@ def random_rows(seed=1, segments=120):
 
 
 def cases(model):
-    """Every case, from the model channel with its noise seeded per case. The step records are
-    the model's own AGC records at attack 0 and 15."""
+    """Every case, from the model channel with its noise seeded per case. The step and
+    asymmetric records are the model's own AGC records in both detector modes, and the other
+    closed-loop cases run half-wave."""
     def channel(seed):
         return records.sampled(model, np.random.default_rng(seed))
 
-    vth = records.VTH + model.trip_offset
-    return {
-        "ctrl_step_attack0": records.agc_step(model, 0).rows,
-        "ctrl_step_attack15": records.agc_step(model, 15).rows,
-        "ctrl_burst_window": burst_in_window(channel(2), vth).rows,
-        "ctrl_release0": release_fast(channel(3), vth).rows,
-        "ctrl_release255": release_slow(channel(4), vth).rows,
-        "ctrl_agc_en": enable_changes(channel(5), vth).rows,
-        "ctrl_reset": reset_in_frame(channel(6), vth).rows,
+    detect = records.detector(model, fw=0)
+    result = {}
+    for fw in (0, 1):
+        for attack in (0, 15):
+            result[f"ctrl_step_fw{fw}_attack{attack}"] = records.agc_step(model, attack, fw).rows
+        result[f"ctrl_asym_fw{fw}"] = records.asymmetric(model, fw).rows
+    result.update({
+        "ctrl_burst_window": burst_in_window(channel(2), detect).rows,
+        "ctrl_release0": release_fast(channel(3), detect).rows,
+        "ctrl_release255": release_slow(channel(4), detect).rows,
+        "ctrl_agc_en": enable_changes(channel(5), detect).rows,
+        "ctrl_reset": reset_in_frame(channel(6), detect).rows,
         "ctrl_random": random_rows(),
-    }
+    })
+    return result
 
 
 def write_cases(directory, model):
