@@ -60,29 +60,21 @@ trip is captured on the falling edge of clk, and k changes on the same edge, hal
 Verification
 ------------
 
-============================== ============================================================================
-File                           Use
-============================== ============================================================================
-tests/test_agc.py              Known answers of the Python controller and its runner (``make test``)
-tests/cases/make_ctrl_cases.py Writes the replay cases ``tests/cases/ctrl_*.txt`` (``make ctrl-cases``)
-tb/agc_ctrl_tb.sv              Replays one case file and counts codes that differ from the model
-tb/run_ctrl.sh                 Replays every case file, bench ``ctrl`` of the row ctrl_bench
-tb/agc_ctrl_reset_tb.sv        Counts unknown bits of k after reset, bench ``reset`` of the row ctrl_reset
-============================== ============================================================================
-
-A case file has one line per falling edge with the columns rst_n, trip, agc_en, k_set, attack, release and the expected k after the edge. The trip column is the decision that the edge captures, so the replay holds no loop latency. The generator runs every closed-loop case with the model channel, its noise seeded per case, built from the parameters that the model bench saved at tt (``tests/cases/model_tt.json``, or another file given with ``--parameters``). The committed files must match the generator's output, which the tests check.
-
-================== ==========================================================================================================
-Case               Contents
-================== ==========================================================================================================
-ctrl_step_attack0  The model's AGC record: 1 kHz tone held at 0.45 V peak at code 16, then 20 dB more, attack 0, release 255
-ctrl_step_attack15 The same at attack 15
-ctrl_burst_window  k rises from 7 to 8, then samples 4 to 13 of the next frame overload inside the window
-ctrl_release0      Recovery at one code a frame up to 15 and hunting between 11 and 12, attack 15
-ctrl_release255    A burst, then 256 quiet frames before k rises, attack 15
-ctrl_agc_en        k_set through every code, takeovers with and without a trip, a one-edge manual spell
-ctrl_reset         Reset at sample 60 of a frame with the window open, and the recovery after it
-ctrl_random        Open-loop random settings and trip rates with a fixed seed, rare resets
-================== ==========================================================================================================
+======================= ==========================================================================================================
+Case                    Contents
+======================= ==========================================================================================================
+ctrl_step_fw0_attack0   The model's AGC record: 1 kHz tone held at 0.45 V peak at code 16, then 20 dB more, attack 0, release 255, half-wave
+ctrl_step_fw0_attack15  The same at attack 15
+ctrl_step_fw1_attack0   The AGC record at attack 0 in full-wave mode
+ctrl_step_fw1_attack15  The AGC record at attack 15 in full-wave mode
+ctrl_asym_fw0           Asymmetric waveform with held peaks of +0.45 V and -1.2 V at code 16, attack 15, half-wave (no trip)
+ctrl_asym_fw1           The same waveform in full-wave mode, which lowers k until the negative peaks stay inside the threshold
+ctrl_burst_window       k rises from 7 to 8, then samples 4 to 13 of the next frame overload inside the window
+ctrl_release0           Recovery at one code a frame up to 15 and hunting between 11 and 12, attack 15
+ctrl_release255         A burst, then 256 quiet frames before k rises, attack 15
+ctrl_agc_en             k_set through every code, takeovers with and without a trip, a one-edge manual spell
+ctrl_reset              Reset at sample 60 of a frame with the window open, and the recovery after it
+ctrl_random             Open-loop random settings and trip rates with a fixed seed, rare resets
+======================= ==========================================================================================================
 
 The reset test starts from unknown state with known inputs, asserts rst_n between clock edges and then drives random inputs with a fixed seed for 5000 cycles. The planted fault ``tests/faults/agc_window_floor_missing.patch`` drops the floor of 2 from the window and must fail ctrl_bench.

@@ -1,7 +1,7 @@
 duragc datasheet
 ================
 
-duragc is a fully differential switched-capacitor sample-and-hold for SKY130 with a programmable gain of N = k + 1 (k = 0 to 15) and a discrete-time level detector. It runs from 1.62 to 1.98 V and samples at 100 kS/s. Each sample is taken in the first half of the clock period and held, multiplied by N, for the second half. The level detector compares every held sample with a threshold, and the gain-code controller agc_ctrl lowers k on an overload and raises it again after a programmed number of quiet frames. The capacitor array with its unit switches is a drawn and extracted hard macro.
+duragc is a fully differential switched-capacitor sample-and-hold for SKY130 with a programmable gain of N = k + 1 (k = 0 to 15) and a discrete-time level detector. It runs from 1.62 to 1.98 V and samples at 100 kS/s. Each sample is taken in the first half of the clock period and held, multiplied by N, for the second half. The level detector compares every held sample with a threshold, in one polarity or both, and the gain-code controller agc_ctrl lowers k on an overload and raises it again after a programmed number of quiet frames. The capacitor array with its unit switches is a drawn and extracted hard macro.
 
 Block diagram
 -------------
@@ -12,10 +12,11 @@ Block diagram
     vinp ─1k─► bootsw ─► busp ─┐                       ┌─► voutp ─► 1 pF
                                array ─ sump/sumn ─► ota ┤   (cmfb on the outputs)
     vinn ─1k─► bootsw ─► busn ─┘                       └─► voutn ─► 1 pF
-    k[3:0] ─► dec (registered at p1) ─► sel[15:1]          voutp/n, vthp/n ─► cmp ─► trip
-    ibias ─► bias ─► ota, cmfb                           trip ─► agc_ctrl ─► k[3:0]
+    k[3:0] ─► dec (registered at p1) ─► sel[15:1]     voutp/n, vthp/n ─► cmp  ──┐
+    ibias ─► bias ─► ota, cmfb                        voutn/p, vthp/n ─► cmpn ──┴► trip (fw) ─► trip
+                                                      trip ─► agc_ctrl ─► k[3:0]
 
-The input is sampled on the bottom plates of N of the 16 unit capacitors (200 fF each) through constant-VGS bootstrapped switches, while the folded-cascode opamp is autozeroed in unity gain. In hold the two input buses are shorted, the sampled charge moves onto the feedback unit, and the output is N·vin / (1 + 1/(A·beta)). All 16 units stay on the summing nodes at every code, so beta, the loop gain and the settling do not depend on the code. The comparator samples the held output on its own capacitors at the end of hold and decides early in the next sample phase.
+The input is sampled on the bottom plates of N of the 16 unit capacitors (200 fF each) through constant-VGS bootstrapped switches, while the folded-cascode opamp is autozeroed in unity gain. In hold the two input buses are shorted, the sampled charge moves onto the feedback unit, and the output is N·vin / (1 + 1/(A·beta)). All 16 units stay on the summing nodes at every code, so beta, the loop gain and the settling do not depend on the code. Two comparators sample the held output on their own capacitors at the end of hold and decide early in the next sample phase, one for positive and one for negative peaks. The second is strobed only in full-wave mode.
 
 Pins
 ----
@@ -33,7 +34,8 @@ vthp/vthn input     Detector threshold, vthp - vthn from 0.2 to 0.8 V, centred o
 ibias     input     Bias current, 10 uA into the pin
 clk       input     Sample clock, 100 kHz, 50 % duty, high samples and low holds
 k[3:0]    input     Gain code, N = k + 1
-trip      output    Detector decision, high when the held voutp - voutn exceeds vthp - vthn
+fw        input     Detector mode: 0 half-wave, 1 full-wave; may change at any time and takes effect at the next strobe
+trip      output    Detector decision, high when the held voutp - voutn exceeds vthp - vthn, or with fw = 1 when voutn - voutp does
 ========= ========= ==========================================================
 
 The controller, agc_ctrl:
@@ -83,11 +85,28 @@ p2e, comparator's sampling instant            falls before p2
 Held output defined                           at the falling edge of p2
 strobe                                        early in p1, once the threshold has settled
 trip valid                                    from 20 ns after the strobe to the next strobe
+fw                                            latched while the strobe is low, so a change acts from the next strobe
 k registered by the channel                   rising edge of p1; k stable from 20 ns before to 5 ns after
 k and trip in agc_ctrl                        falling edge of clk
 ============================================= ===================================================
 
 The channel registers k at the start of sampling, so a new code takes effect on the next sample. agc_ctrl captures trip and updates k on the falling edge of clk, half a period away from the channel's capture. A trip therefore acts on the second sample after the one that caused it.
+
+Level detector
+--------------
+
+Each comparator samples the held output at the end of p2 on two 200 fF units per side, applies the threshold on pth and decides with a StrongARM latch when the strobe rises. xcmp decides voutp - voutn > vthp - vthn and xcmpn, with crossed inputs, voutn - voutp > vthp - vthn. The one SR latch in duragc_trip drives trip. It is set when any enabled comparator decides above and reset only when every enabled comparator has decided below, so trip moves at most once per strobe.
+
+== ========================================================== =====================
+fw trip is 1 when the held output                             xcmpn
+== ========================================================== =====================
+0  voutp - voutn > vthp - vthn (half-wave)                    sampling, not strobed
+1  voutp - voutn > vthp - vthn or voutn - voutp > vthp - vthn strobed
+== ========================================================== =====================
+
+fw is latched while the strobe is low, and the strobe of xcmpn is taken from a delayed copy of the strobe, so a change of fw in the middle of a hold or a few nanoseconds before a strobe gives neither a runt on xcmpn's strobe nor a stale decision on trip. xcmpn samples in both modes, so the load on the outputs does not depend on fw. Its latch draws no current with fw = 0, and the supply power of the two modes differs by less than 0.1 uW at tt (fw bench, tt).
+
+The trip point under mismatch comes from the cmp_mm bench, in which two comparators, one wired as xcmpn, run alone with the clock generator's phases and each finds its trip point by bisection to 0.25 mV at thresholds of 0.2 and 0.8 V, in 30 fixed-seed samples at tt. Its figures are in the characteristics below. The input pair is a regular-VT pair of W = 8 um, L = 6 um, whose vth mismatch dominates, and the latch pairs of W = 4 um, L = 1 um contribute about a sixth of it.
 
 Electrical characteristics
 --------------------------
@@ -288,14 +307,19 @@ Slew current                 opamp with its outputs held at vdd/2 and its inputs
 Cf, Cs of each code, Csum    extracted array alone, charge moved by steps on the outputs, buses and summing nodes
 Sampled charge, hold noise   .noise of the sampling and hold configurations (the noise bench)
 Leakage                      extracted array in hold, outputs at 1 V differential, operating point
-Trip point                   comparator with the clock generator's phases, bisection at 0.5 V over 1 V either side
+Trip points                  both comparators, one wired as xcmpn, with the clock generator's phases, bisection at 0.5 V over 1 V either side
+Comparator load              a third comparator held in p2, current under input ramps of both signs
 ============================ ==============================================================================
 
 The same bench runs the channel's transistors at codes 1, 8 and 16 and prints the worst difference of gain between model and transistors (row model_gain). It then runs the AGC records with the model and the cycle-exact copy of the controller in ``model/agc.py``. The switch charge that sets the transistor offset is not in the model, so the offset figure of the characteristics comes from the transistors.
 
-AGC record. A 1 kHz tone whose held peak is 0.45 V at code 16 steps up by 20 dB with release at 255 (longer than the record). The code must reach the highest value whose held peak stays below the 0.5 V threshold within 1024 samples (row agc_reach) and cause no trip afterwards (row agc_quiet). The record runs at attack 0 and at attack 15, and the rows judge the worse of the two. Attack 15 is the slowest setting, and attack 0 is the one at which a sample taken at the old code could lower k a second time. Both therefore bound the rows, and every other setting lies between them.
+AGC record. A 1 kHz tone whose held peak is 0.45 V at code 16 steps up by 20 dB with release at 255 (longer than the record). The code must reach the highest value whose held peak stays below the 0.5 V threshold within 1024 samples (row agc_reach) and cause no trip afterwards (row agc_quiet). The record runs at attack 0 and at attack 15 in each detector mode, and the rows judge the worst of the four. Attack 15 is the slowest setting, and attack 0 is the one at which a sample taken at the old code could lower k a second time. Both therefore bound the rows, and every other setting lies between them.
 
 .. image:: plots/agc_trajectory.png
+
+Asymmetric record. A 1 kHz waveform whose held peaks at code 16 are +0.45 V and -1.2 V runs for 2048 samples at attack 15 in each mode. With fw = 0 it never trips, the code stays at 16 and its negative peaks pass full scale for as long as it lasts (figure asym_over_fw0). With fw = 1 the controller lowers the code until the negative peaks stay inside the threshold, and no held sample passes full scale after the last change of code (row agc_asym, figure asym_over_fw1):
+
+.. image:: plots/asym.png
 
 SNDR against input level at codes 1 and 16, from 4096-sample records with noise and one mismatch draw (output levels from 60 dB below full scale to full scale). The held output carries about 1.2 mV rms of noise at every code at tt, so code 16 reaches the same SNDR as code 1 with an input 24 dB smaller:
 
@@ -328,5 +352,5 @@ The drawn array (``layout/duragc_array.tcl``) holds, per side, 16 sampling units
 Known limits
 ------------
 
-* Detection is half-wave. Only voutp - voutn above the threshold trips, so negative peaks are not seen. In the model bench a waveform with held peaks of +0.45 V and -1.2 V at code 16 gives no trip (figure halfwave_trips) while its negative peaks pass full scale (figure halfwave_over_full_scale).
+* With fw = 0 detection is half-wave, and negative peaks are not seen (asymmetric record above).
 * Comparator nodes pass a rail for under a nanosecond at clock edges (row cmp_rails), and the rail-to-rail input steps of the stress run drive array switches and stacked logic nodes past vdd + 5 % (row stress). Both rows stand in ``signoff/pending``.

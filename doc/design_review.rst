@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With attack = 0, one overload lowers k twice
      - risks agc_reach and agc_quiet
      - Trips ignored for max(attack + 1, 2) samples after each change
-     - model bench at every corner, rows agc_reach and agc_quiet, and the replay of the model's records in the ctrl bench (row ctrl_bench). At tt the 20 dB step settles at code 1, 103 samples after the step at attack 0 and 503 at attack 15, with no trip afterwards. The planted fault that loads the window with attack + 1 makes the replay miss 98 codes (whole CI run)
+     - model bench at every corner, rows agc_reach and agc_quiet, and the replay of the model's records in the ctrl bench (row ctrl_bench). At tt the 20 dB step settles at code 1, 103 samples after the step at attack 0 and 503 at attack 15, with no trip afterwards. The planted fault that loads the window with attack + 1 makes the replay miss 146 codes, 98 in the half-wave record at attack 0 and 48 in the full-wave one (run of the ctrl bench on a patched copy)
    * - 9
      - At ff_hot the boosted gate reaches 3.0 to 3.8 V against the substrate, and a single pull-down cascode sees about 2.3 V
      - costs margin (reliability)
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - An asymmetric waveform with held peaks of +0.45 V and -1.2 V never trips
      - costs margin, no row
      - Deferred to a full-wave mode, half-wave detection stated in the plan and the datasheet
-     - model bench, figures halfwave_trips and halfwave_over_full_scale: at tt the waveform at code 16 gives no trip in 1024 samples while 190 of them lie beyond full scale. The datasheet lists the limit
+     - model bench, figures asym_trips_fw0 and asym_over_fw0: at tt the waveform at code 16 gives no trip in 2048 samples in half-wave mode while 380 of them lie beyond full scale. The full-wave mode of the third review fixes it (row agc_asym: ASYM_RESULT)
 
 The review also found the output held in the gap after p2, where the comparator fires. That is false: when p2 ends, switch charge reaches the floating summing nodes, and the opamp, now open loop, moves the output by tens of millivolts. The main bench showed wrong decisions at tt, and the comparator now decides on the output stored at the end of p2 (doc/failures/comparator-gap-hold.rst).
 
@@ -119,3 +119,38 @@ A later reading of the plan against the specification worked one more sequence t
      - risks agc_quiet, breaks peak hold per frame
      - Every trip, inside the window or not, marks its frame as tripped and restarts the count of quiet frames. The window only stops a trip from lowering k
      - case ctrl_burst_window of the ctrl bench (row ctrl_bench, 0 mismatches) and tests/test_agc.py: k stays at 8 at the end of the burst frame and rises to 9 one quiet frame later
+
+Third review
+------------
+
+With every row of the specification met, the plan gained a full-wave detector and a trip point that holds under mismatch, among later additions. The landed channel was measured outside CI and the new part of the plan was reviewed by reading. The faults below are those of the detector and of the CPU ceiling. Each was fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 16
+     - The StrongARM's input pair of W = 1 um, L = 0.15 um low-VT devices gave a trip point with a sigma of 28 mV at the held output and mean plus 3 sigma of 93 mV in a mismatch run of a widened copy of the cmp bench. One code step at the top moves the held peak by 12.5 mV at a 0.2 V threshold, so the settled code depended on the die by several codes. The cmp bench's bisection spans about 8 mV and could not bracket such offsets
+     - blocks the AGC's purpose, no row
+     - Rows cmp_offset and cmp_offset_neg (the project's own): mean plus and minus 3 sigma of each comparator's trip point within 10 mV at 0.2 and 0.8 V, 30 samples at tt
+     - cmp_mm bench, 30 samples at tt for each threshold (schematic): CMP_MM_RESULT
+   * - 17
+     - A pair sized for 1.4 mV per device with 200 fF sampling capacitors pulls alpha to 0.5 and reads 11 to 14 mV against the 10 mV row
+     - blocks cmp_offset
+     - Design target of 2 mV sigma at the held output, with larger matched sampling capacitors and a larger pair, or offset storage
+     - Two 200 fF units per side, 200 fF to vcm (alpha about 0.6), a regular-VT pair of W = 8 um, L = 6 um (0.48 mV per device) and latch pairs of W = 4 um, L = 1 um, whose share at the held output is about a sixth of the pair's. A slow tail (W = 0.42 um, L = 2 um) keeps the pair's channel charge from moving the trip point through the threshold switches (doc/failures/comparator-strobe-kick.rst). Each comparator loads each output by about 0.46 pF in hold, and the model's tau with both is TAU_RESULT. Settle and SFDR at every corner: SETTLE_SFDR_RESULT
+   * - 18
+     - With trip the OR of two separately latched decisions, a sample above +0.4 V followed by one at -0.42 V makes xcmp clear 0.2 to 0.5 ns before xcmpn sets, and trip goes 1, 0, 1 in one strobe
+     - blocks cmp_runts on trip
+     - One SR latch in duragc_trip, set by any enabled comparator deciding above and reset only when every enabled one has decided below. The comparators export decision rails and hold no latch of their own
+     - fw bench at every corner, row fw_decisions: FW_RESULT. The planted fault tests/faults/trip_reset_one_side.patch takes the reset from xcmp alone and fails the row with FW_FAULT_RESULT
+   * - 19
+     - The planned additions with xcmpn and the extracted core add about 470 period-equivalents and 10 to 25 % to a period, about 32,000 to 38,000 CPU-seconds against 27,000
+     - risks CI
+     - A short fw bench in place of modes in the main bench, cmp_mm over about 16 mV in 6 steps, a ceiling of 30,000 CPU-seconds and 80 minutes on 8 cores
+     - CPU_RESULT

@@ -1,5 +1,6 @@
 """Writes the key-parameter and bench tables of the README and the datasheet from the last whole sign-off run."""
 import csv
+import glob
 import os
 import re
 import sys
@@ -25,13 +26,17 @@ KEY_ROWS = [
     ("Samples from the supply ramp to a valid output", "duragc", ["startup"], "10", "startup"),
     ("Comparator trip point against the threshold (mV)", "duragc", ["cmp_trip"], "5", "cmp"),
     ("Comparator nodes outside the rails (mV)", "duragc", ["cmp_rails"], "0", "cmp"),
+    ("Comparator trip point under mismatch, mean and 3 sigma of 30 samples, both comparators at 0.2 and 0.8 V (mV)", "duragc",
+     ["cmp_offset", "cmp_offset_neg"], "10", "cmp_mm"),
+    ("Wrong decisions and extra trip transitions, both detector modes, code 1", "duragc", ["fw_decisions"], "0", "fw"),
     ("Largest device voltage above vdd (%)", "duragc", ["stress"], "5 at ff_hot", "stress"),
     ("Array code ratio error, worst code and side (%)", "duragc_array", ["array_ratio"], "0.3", "array"),
     ("Array p against n, worst code (%)", "duragc_array", ["array_sides"], "0.1", "array"),
     ("Array area (um2)", "duragc_array", ["array_area"], "reported", "array"),
     ("Model against transistors, gain at codes 1, 8 and 16 (%)", "duragc", ["model_gain"], "0.5", "model"),
-    ("Samples from a 20 dB step to the settled code, worse of attack 0 and 15", "duragc", ["agc_reach"], "1024", "model"),
-    ("Trips after the code has settled", "duragc", ["agc_quiet"], "0", "model"),
+    ("Samples from a 20 dB step to the settled code, worst of both modes and attack 0 and 15", "duragc", ["agc_reach"], "1024", "model"),
+    ("Trips after the code has settled, worst of both modes and attack 0 and 15", "duragc", ["agc_quiet"], "0", "model"),
+    ("Samples beyond full scale after the code has settled, asymmetric record, full-wave", "duragc", ["agc_asym"], "0", "model"),
     ("agc_ctrl codes differing from the model's", "duragc", ["ctrl_bench"], "0", "ctrl"),
     ("agc_ctrl unknown output bits after reset", "duragc", ["ctrl_reset"], "0", "reset"),
     ("agc_ctrl route and DRC violations", "duragc", ["ctrl_route"], "0", "flow"),
@@ -50,9 +55,14 @@ BENCHES = [
     ("startup", "duragc", "Supply ramp from all nodes at 0 V", "startup"),
     ("stress", "duragc", "Rail-to-rail inputs at ff_hot, every device's VGS, VGD and VDS", "stress"),
     ("cmp", "duragc", "Comparator with the clock generator's phases: trip point, rails, runt pulses", "cmp_trip, cmp_rails, cmp_runts"),
+    ("cmp_mm", "duragc", "Two comparators alone, one wired for negative peaks, bisection to 0.25 mV over about 31 mV at 0.2 and 0.8 V, "
+     "30 mismatch samples at tt (time of one of the 60 runs)", "cmp_offset, cmp_offset_neg"),
+    ("fw", "duragc", "Whole channel at code 1 in both detector modes: samples about the threshold, a polarity reversal, fw changes",
+     "fw_decisions"),
     ("dec", "duragc", "Decoder alone through every code", "dec_codes"),
     ("array", "duragc_array", "Extracted array alone: each code's capacitance against the feedback unit", "array_ratio, array_sides"),
-    ("model", "duragc", "Block runs for the model's parameters, transistors at codes 1, 8 and 16, AGC records in the model", "model_gain, agc_reach, agc_quiet"),
+    ("model", "duragc", "Block runs for the model's parameters, transistors at codes 1, 8 and 16, AGC records in the model in both modes",
+     "model_gain, agc_reach, agc_quiet, agc_asym"),
     ("ctrl", "duragc", "agc_ctrl in Icarus replaying the model's trip sequences", "ctrl_bench"),
     ("reset", "duragc", "agc_ctrl reset test in Icarus", "ctrl_reset"),
     ("flow", "duragc", "agc_ctrl through the OpenROAD flow on sky130hd, timed at slow and fast", "ctrl_route, ctrl_setup, ctrl_hold"),
@@ -62,6 +72,10 @@ BENCHES = [
 def run_seconds(config, bench, corner):
     """Elapsed time of one single-thread run, from its deck to its log (a command's script to its log)."""
     folder = os.path.join(ROOT, RUNS[config], "spec", bench, corner)
+    if not os.path.isdir(folder):
+        # a bench with mismatch samples alone has no nominal run, so its first sample stands for it
+        first = sorted(glob.glob(f"{folder}_*sample_1"))
+        folder = first[0] if first else folder
     deck, log = os.path.join(folder, "run.sp"), os.path.join(folder, "run.log")
     if not os.path.isfile(deck):
         deck, log = os.path.join(folder, "command.log.cmd"), os.path.join(folder, "command.log")
@@ -106,7 +120,7 @@ def key_rows(values):
             worst = max(found, key=lambda entry: abs(float(entry["value"])))
             cells.append(number(worst["value"]))
         sampled = [entry for entry in chosen if "samples" in entry["where"]]
-        if sampled and len(rows) == 1:
+        if sampled and all("3sigma" in entry["where"] for entry in sampled):
             spread = sorted(float(entry["value"]) for entry in sampled)
             cells[0] = f"{spread[0]:.3g} to {spread[-1]:.3g}"
         elif sampled:
