@@ -83,3 +83,25 @@ Tolerances
 reltol stays at 1e-4 and trtol at its default of 7 in every bench. At these settings the simulator now and then crosses a clock edge in steps too long for it, which leaves an error of up to about 1 mV in one held sample (doc/failures/edge-step-error.rst). trtol = 1 removed it in the one run where it was traced, at 51 % more CPU, which the budget cannot carry.
 
 The model bench, the controller's benches and the flow were added afterwards. In the whole CI run on a clean clone of the commit that added them, the model bench took 159, 160 and 136 s at tt, ss_cold and ff_hot, its planted comparator fault 138, 144 and 129 s, the flow 204 s and the controller's two benches 2 s, about 1,070 s of single-thread runs in all. The whole run needed 17,930 CPU-seconds of user time and 43 minutes on eight cores, against 17,431 CPU-seconds for the run before on the same machine. The difference is smaller than the added runs, because the main, gain, settle and startup benches, whose decks did not change, took less time in this run, so run-to-run spread from the sharing of cores is of the same size as the addition. A second whole run on a clean clone of a later commit, which changed only a test, the model bench's check of its block figures and documents, gave the same figures with 18,208 CPU-seconds and 44 minutes.
+
+Full-wave detector
+------------------
+
+In the whole CI run on a clean clone of the commit that added the full-wave detector, the main bench took 846 s at tt against 432 s in the run before, the gain bench 533 s against 273 s, the settle bench 252 s against 119 s and the sfdr bench 1,512 s against 948 s, each a single-thread run with eight runs sharing the cores. The whole run needed 34,841 CPU-seconds of user time and 86 minutes on eight cores, over the ceiling of 30,000 CPU-seconds and 80 minutes, and the item stands in signoff/pending.
+
+Paired runs of the profile deck (``sweeps/profile.sp``, six periods at tt) separate the detector's share from the machine's. Three copies of the commit before the detector and three of the present one were started together, and six scratch copies of the present one, each with one change, were started together in a second run:
+
+===================================================  ===========  ==========  ===============
+Channel                                              Time points  Iterations  CPU of a period
+===================================================  ===========  ==========  ===============
+Before the detector (first run, mean of three)       414          2,388       16.0 s
+Present, fw = 1 (first run, mean of three)           479          2,787       21.8 s, +36 %
+Present, fw = 1 (second run)                         479          2,787       18.9 s
+fw = 0 (second run)                                  454          2,565       17.8 s, -6 %
+No xcmpn, duragc_trip kept (second run)              449          2,555       16.7 s, -11 %
+Comparator's tail switch W = 1 um, L = 0.15 um       466          2,670       19.1 s, no gain
+No capacitors on the comparator's dp, dn, ap and an  465          2,784       18.9 s, no gain
+No capacitors in duragc_trip                         463          2,711       19.1 s, no gain
+===================================================  ===========  ==========  ===============
+
+The detector therefore costs about a third more per period, against the 10 % that was planned. Its second comparator is about a third of that, and the rest comes from the larger comparator and duragc_trip, whose 75 transistors and 25 MIM capacitors more than before (598 devices in the stress count, against 523) make each iteration dearer. Neither the slow tail switch nor the added capacitors cost time points. The same commit before the detector cost 16.0 s a period here with six runs at once, where the run before needed about 13 s a period with eight, so this machine is also slower than the one of the earlier CI runs, and the two factors together nearly doubled the benches' times. No cut has been made yet.

@@ -34,7 +34,7 @@ vthp/vthn input     Detector threshold, vthp - vthn from 0.2 to 0.8 V, centred o
 ibias     input     Bias current, 10 uA into the pin
 clk       input     Sample clock, 100 kHz, 50 % duty, high samples and low holds
 k[3:0]    input     Gain code, N = k + 1
-fw        input     Detector mode: 0 half-wave, 1 full-wave; may change at any time and takes effect at the next strobe
+fw        input     Detector mode, 0 for half-wave and 1 for full-wave. It may change at any time and acts from the next strobe
 trip      output    Detector decision, high when the held voutp - voutn exceeds vthp - vthn, or with fw = 1 when voutn - voutp does
 ========= ========= ==========================================================
 
@@ -84,13 +84,13 @@ p1e, end of sampling                          falls at least 2 ns before p1
 p2e, comparator's sampling instant            falls before p2
 Held output defined                           at the falling edge of p2
 strobe                                        early in p1, once the threshold has settled
-trip valid                                    from 20 ns after the strobe to the next strobe
+trip valid                                    from 60 ns after the strobe to the next strobe, for 20 mV or more from the threshold
 fw                                            latched while the strobe is low, so a change acts from the next strobe
 k registered by the channel                   rising edge of p1; k stable from 20 ns before to 5 ns after
 k and trip in agc_ctrl                        falling edge of clk
 ============================================= ===================================================
 
-The channel registers k at the start of sampling, so a new code takes effect on the next sample. agc_ctrl captures trip and updates k on the falling edge of clk, half a period away from the channel's capture. A trip therefore acts on the second sample after the one that caused it.
+The channel registers k at the start of sampling, so a new code takes effect on the next sample. agc_ctrl captures trip and updates k on the falling edge of clk, half a period away from the channel's capture. A trip therefore acts on the second sample after the one that caused it. In the fw bench, whose samples lie 20 mV or more from the threshold, trip settled 15 to 37 ns after the strobe at tt and up to 56 ns after it at ss_cold, because the comparator's tail switch is slow on purpose (doc/failures/comparator-strobe-kick.rst).
 
 Level detector
 --------------
@@ -104,14 +104,14 @@ fw trip is 1 when the held output                             xcmpn
 1  voutp - voutn > vthp - vthn or voutn - voutp > vthp - vthn strobed
 == ========================================================== =====================
 
-fw is latched while the strobe is low, and the strobe of xcmpn is taken from a delayed copy of the strobe, so a change of fw in the middle of a hold or a few nanoseconds before a strobe gives neither a runt on xcmpn's strobe nor a stale decision on trip. xcmpn samples in both modes, so the load on the outputs does not depend on fw. Its latch draws no current with fw = 0, and the supply power of the two modes differs by less than 0.1 uW at tt (fw bench, tt).
+fw is latched while the strobe is low, and the strobe of xcmpn is taken from a delayed copy of the strobe, so a change of fw in the middle of a hold or a few nanoseconds before a strobe gives neither a runt on xcmpn's strobe nor a stale decision on trip. xcmpn samples in both modes, so the load on the outputs does not depend on fw. Its latch draws no current with fw = 0, and the supply power of the two modes differs by 0.1 uW at tt (191.8 and 191.7 uW) and by 0.3 uW at ff_hot (fw bench, extracted array and schematic netlists of the other cells).
 
 The trip point under mismatch comes from the cmp_mm bench, in which two comparators, one wired as xcmpn, run alone with the clock generator's phases and each finds its trip point by bisection to 0.25 mV at thresholds of 0.2 and 0.8 V, in 30 fixed-seed samples at tt. Its figures are in the characteristics below. The input pair is a regular-VT pair of W = 8 um, L = 6 um, whose vth mismatch dominates, and the latch pairs of W = 4 um, L = 1 um contribute about a sixth of it.
 
 Electrical characteristics
 --------------------------
 
-Every figure comes from the last whole sign-off run (``make check``). The channel benches simulate the extracted array with the schematic netlists of the other cells. The model figures come from the Python model, whose parameters are taken from block runs of the same netlists at the same corner. The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis. Limits are the specification's, except the comparator, droop, stress and array rows, which are the project's own.
+Every figure comes from the last whole sign-off run (``make check``). The channel benches simulate the extracted array with the schematic netlists of the other cells. The model figures come from the Python model, whose parameters are taken from block runs of the same netlists at the same corner. The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis. Limits are the specification's, except the comparator, full-wave, asymmetric-record, droop, stress and array rows, which are the project's own. The channel benches run in full-wave mode (fw = 1), except the fw bench, which runs both modes.
 
 .. key parameters: generated by make results
 
@@ -132,27 +132,27 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - main, extracted array, other cells schematic
    * - Gain error, worst of 16 codes (%)
      - 2
-     - 0.1547
-     - 0.1887
-     - 0.1622
+     - 0.1614
+     - 0.1563
+     - 0.1755
      - gain, extracted array, other cells schematic
    * - Settling error, 1 V step at code 16 (mV)
      - 1
-     - 0.002204
-     - 0.003318
-     - 0.002273
+     - 0.003698
+     - 0.001601
+     - 0.00912
      - settle, extracted array, other cells schematic
    * - Droop of the held output at code 16 (mV/ms)
      - 20
-     - 0.01899
-     - 0.1437
-     - 13.58
+     - 0.03832
+     - 0.1973
+     - 13.9
      - settle, extracted array, other cells schematic
    * - SFDR, 1 Vpp at code 1 (dB)
      - 66 min, 72 stretch
-     - 82.92
-     - 85.84
-     - 93.99
+     - 110.9
+     - 84.73
+     - 93.55
      - sfdr, extracted array, other cells schematic
    * - Input-referred noise at code 16, estimate (uV)
      - 120
@@ -162,19 +162,19 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - noise, extracted array, other cells schematic
    * - Power (uW)
      - 500 at tt
-     - 191.6
+     - 191.8
      - 
      - 
      - main, extracted array, other cells schematic
    * - Offset, mean and 3 sigma of 30 samples (mV)
      - 2, stretch 1
-     - -0.0917 to 0.081
+     - -0.117 to 0.09
      - 
      - 
      - gain, extracted array, other cells schematic
    * - Gain ratio sigma, worst code, 30 samples (%)
      - 0.3
-     - 0.1141 (code 1)
+     - 0.09997 (code 2)
      - 
      - 
      - gain, extracted array, other cells schematic
@@ -192,16 +192,28 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - startup, extracted array, other cells schematic
    * - Comparator trip point against the threshold (mV)
      - 5
-     - 0.4564
-     - 0.2109
-     - 0.7898
+     - 1.241
+     - 1.241
+     - 0.9843
      - cmp, extracted array, other cells schematic
    * - Comparator nodes outside the rails (mV)
      - 0
-     - 129.6
-     - 143.4
-     - 137.3
+     - 135.7
+     - 141.9
+     - 126.2
      - cmp, extracted array, other cells schematic
+   * - Comparator trip point under mismatch, mean and 3 sigma of 30 samples, both comparators at 0.2 and 0.8 V (mV)
+     - 10
+     - -5.62 to 4.1
+     - 
+     - 
+     - cmp_mm, extracted array, other cells schematic
+   * - Wrong decisions and extra trip transitions, both detector modes, code 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - fw, extracted array, other cells schematic
    * - Largest device voltage above vdd (%)
      - 5 at ff_hot
      - 
@@ -228,17 +240,23 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - array, extracted layout
    * - Model against transistors, gain at codes 1, 8 and 16 (%)
      - 0.5
-     - 0.1049
-     - 0.0832
-     - 0.1256
+     - 0.1078
+     - 0.08547
+     - 0.129
      - model, Python model with block runs of the extracted array and schematic cells
-   * - Samples from a 20 dB step to the settled code, worse of attack 0 and 15
+   * - Samples from a 20 dB step to the settled code, worst of both modes and attack 0 and 15
      - 1024
      - 503
-     - 513
+     - 503
      - 503
      - model, Python model with block runs of the extracted array and schematic cells
-   * - Trips after the code has settled
+   * - Trips after the code has settled, worst of both modes and attack 0 and 15
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, Python model with block runs of the extracted array and schematic cells
+   * - Samples beyond full scale after the code has settled, asymmetric record, full-wave
      - 0
      - 0
      - 0
@@ -340,7 +358,7 @@ quiet     9     0     Quiet frames since the last trip or rise
 
 In AGC mode a trip lowers k by one, down to 0, unless the hold-off window of W samples after the last change is open. Every trip, inside the window or not, marks its 128-sample frame as tripped and restarts the count of quiet frames, so an overload that the window ignores still delays the next rise. After release_frames + 1 quiet frames k rises by one, up to 15. With agc_en low, k follows k_set. The full rules are given in ``doc/agc_ctrl.rst``, and the layout flow in ``doc/agc_ctrl_flow.rst``.
 
-The replay bench drives ``rtl/agc_ctrl.sv`` in Icarus with the trip sequences of model runs (the AGC records at attack 0 and 15, a burst inside the hold-off window, release 0 and 255, agc_en changes and a reset in mid-frame) and compares every code with the model's (row ctrl_bench). The reset test counts unknown output bits after reset (row ctrl_reset). Placed and routed on sky130hd, agc_ctrl has 208 cells, 26 of them flip-flops, with 2,029 um² of cell area on a die of 5,489 um² (flow bench, routed layout, last whole run). Its worst setup slack is 3,996 ns at the slow corner and its worst hold slack 0.20 ns at the fast corner, both with a 5 % derate.
+The replay bench drives ``rtl/agc_ctrl.sv`` in Icarus with the trip sequences of model runs (the AGC records at attack 0 and 15 in both detector modes, the asymmetric record in both modes, a burst inside the hold-off window, release 0 and 255, agc_en changes and a reset in mid-frame) and compares every code with the model's (row ctrl_bench). The reset test counts unknown output bits after reset (row ctrl_reset). Placed and routed on sky130hd, agc_ctrl has 208 cells, 26 of them flip-flops, with 2,029 um² of cell area on a die of 5,489 um² (flow bench, routed layout, last whole run). Its worst setup slack is 3,996 ns at the slow corner and its worst hold slack 0.20 ns at the fast corner, both with a 5 % derate.
 
 Layout
 ------

@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - An asymmetric waveform with held peaks of +0.45 V and -1.2 V never trips
      - costs margin, no row
      - Deferred to a full-wave mode, half-wave detection stated in the plan and the datasheet
-     - model bench, figures asym_trips_fw0 and asym_over_fw0: at tt the waveform at code 16 gives no trip in 2048 samples in half-wave mode while 380 of them lie beyond full scale. The full-wave mode of the third review fixes it (row agc_asym: ASYM_RESULT)
+     - model bench, figures asym_trips_fw0 and asym_over_fw0: at tt the waveform at code 16 gives no trip in 2048 samples in half-wave mode while 380 of them lie beyond full scale. The full-wave mode of the third review fixes it (row agc_asym: no sample beyond full scale once the code has settled, at code 6 from sample 468, at every corner, against 380 samples with fw = 0)
 
 The review also found the output held in the gap after p2, where the comparator fires. That is false: when p2 ends, switch charge reaches the floating summing nodes, and the opamp, now open loop, moves the output by tens of millivolts. The main bench showed wrong decisions at tt, and the comparator now decides on the output stored at the end of p2 (doc/failures/comparator-gap-hold.rst).
 
@@ -138,19 +138,19 @@ With every row of the specification met, the plan gained a full-wave detector an
      - The StrongARM's input pair of W = 1 um, L = 0.15 um low-VT devices gave a trip point with a sigma of 28 mV at the held output and mean plus 3 sigma of 93 mV in a mismatch run of a widened copy of the cmp bench. One code step at the top moves the held peak by 12.5 mV at a 0.2 V threshold, so the settled code depended on the die by several codes. The cmp bench's bisection spans about 8 mV and could not bracket such offsets
      - blocks the AGC's purpose, no row
      - Rows cmp_offset and cmp_offset_neg (the project's own): mean plus and minus 3 sigma of each comparator's trip point within 10 mV at 0.2 and 0.8 V, 30 samples at tt
-     - cmp_mm bench, 30 samples at tt for each threshold (schematic): CMP_MM_RESULT
+     - cmp_mm bench, 30 samples at tt for each threshold (schematic): mean plus and minus 3 sigma from -5.62 to +4.10 mV for xcmp and from -4.69 to +3.43 mV for xcmpn at both thresholds, with a sigma of 1.34 to 1.62 mV against the target of 2 mV, so both rows are met. Without mismatch the cmp bench holds the trip point within 1.24 mV at every corner (row cmp_trip), and the old comparator's figure was 0.79 mV
    * - 17
      - A pair sized for 1.4 mV per device with 200 fF sampling capacitors pulls alpha to 0.5 and reads 11 to 14 mV against the 10 mV row
      - blocks cmp_offset
      - Design target of 2 mV sigma at the held output, with larger matched sampling capacitors and a larger pair, or offset storage
-     - Two 200 fF units per side, 200 fF to vcm (alpha about 0.6), a regular-VT pair of W = 8 um, L = 6 um (0.48 mV per device) and latch pairs of W = 4 um, L = 1 um, whose share at the held output is about a sixth of the pair's. A slow tail (W = 0.42 um, L = 2 um) keeps the pair's channel charge from moving the trip point through the threshold switches (doc/failures/comparator-strobe-kick.rst). Each comparator loads each output by about 0.46 pF in hold, and the model's tau with both is TAU_RESULT. Settle and SFDR at every corner: SETTLE_SFDR_RESULT
+     - Two 200 fF units per side, 200 fF to vcm (alpha about 0.6), a regular-VT pair of W = 8 um, L = 6 um (0.48 mV per device) and latch pairs of W = 4 um, L = 1 um, whose share at the held output is about a sixth of the pair's. A slow tail (W = 0.42 um, L = 2 um) keeps the pair's channel charge from moving the trip point through the threshold switches (doc/failures/comparator-strobe-kick.rst). Each comparator loads each output by about 0.46 pF in hold, and the model's tau with both is 124 ns at tt (model bench). Settle and SFDR at every corner: settling error 0.0037, 0.0016 and 0.0091 mV and SFDR 110.9, 84.7 and 93.6 dB at tt, ss_cold and ff_hot (extracted array, whole CI run)
    * - 18
      - With trip the OR of two separately latched decisions, a sample above +0.4 V followed by one at -0.42 V makes xcmp clear 0.2 to 0.5 ns before xcmpn sets, and trip goes 1, 0, 1 in one strobe
      - blocks cmp_runts on trip
      - One SR latch in duragc_trip, set by any enabled comparator deciding above and reset only when every enabled one has decided below. The comparators export decision rails and hold no latch of their own
-     - fw bench at every corner, row fw_decisions: FW_RESULT. The planted fault tests/faults/trip_reset_one_side.patch takes the reset from xcmp alone and fails the row with FW_FAULT_RESULT
+     - fw bench at every corner, row fw_decisions: no wrong decision, lost decision or extra transition at any corner, with 6 trips in the 12 judged samples. The planted fault tests/faults/trip_reset_one_side.patch takes the reset from xcmp alone and fails the row with 8 errors at every corner (4 wrong decisions, 3 decisions lost before the next sample and one extra transition). A first cut that buffered trip from the latch's other node hid the fault (doc/failures/trip-fault-masked.rst)
    * - 19
      - The planned additions with xcmpn and the extracted core add about 470 period-equivalents and 10 to 25 % to a period, about 32,000 to 38,000 CPU-seconds against 27,000
      - risks CI
      - A short fw bench in place of modes in the main bench, cmp_mm over about 16 mV in 6 steps, a ceiling of 30,000 CPU-seconds and 80 minutes on 8 cores
-     - CPU_RESULT
+     - Not met. The whole CI run on a clean clone needed 34,841 CPU-seconds of user time and 86 minutes on eight cores. A channel period nearly doubled in cost (main bench 432 to 846 s and gain bench 273 to 533 s at tt, each a single-thread run with eight runs sharing the cores) against the 10 % that was planned. The larger comparator alone added 4 % to the time points of a period in a profile run, xcmpn with duragc_trip another 13 % and 16 % more Newton iterations, and the detector now has about 75 more transistors and 25 more MIM capacitors than before (598 devices in the stress count, against 523). The item stands in signoff/pending (ci_cpu)

@@ -46,7 +46,8 @@ KEY_ROWS = [
 
 
 BENCHES = [
-    ("main", "duragc", "Whole channel at code 8: tone, held samples at the threshold plus and minus 20 mV, late code step", "main_tt, main, power"),
+    ("main", "duragc", "Whole channel at code 8 in full-wave mode: tone, held samples at the threshold plus and minus 20 mV, late code step",
+     "main_tt, main, power"),
     ("gain", "duragc", "Zero sample at code 16 and one sample at every code, 30 mismatch samples at tt", "gain, offset, ratio_n1 to ratio_n16"),
     ("settle", "duragc", "1 V steps at code 16 against the same samples held for 25 and 50 us", "settle, droop"),
     ("sfdr", "duragc", "Code 1, 1 Vpp, coherent 64-sample record", "sfdr, sfdr_stretch"),

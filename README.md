@@ -20,25 +20,28 @@ The figures come from the last whole sign-off run (`make check`), in which every
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
 | Held or detector errors at code 8 | 0 | 0 | 0 | 0 | main, extracted array, other cells schematic |
-| Gain error, worst of 16 codes (%) | 2 | 0.1547 | 0.1887 | 0.1622 | gain, extracted array, other cells schematic |
-| Settling error, 1 V step at code 16 (mV) | 1 | 0.002204 | 0.003318 | 0.002273 | settle, extracted array, other cells schematic |
-| Droop of the held output at code 16 (mV/ms) | 20 | 0.01899 | 0.1437 | 13.58 | settle, extracted array, other cells schematic |
-| SFDR, 1 Vpp at code 1 (dB) | 66 min, 72 stretch | 82.92 | 85.84 | 93.99 | sfdr, extracted array, other cells schematic |
+| Gain error, worst of 16 codes (%) | 2 | 0.1614 | 0.1563 | 0.1755 | gain, extracted array, other cells schematic |
+| Settling error, 1 V step at code 16 (mV) | 1 | 0.003698 | 0.001601 | 0.00912 | settle, extracted array, other cells schematic |
+| Droop of the held output at code 16 (mV/ms) | 20 | 0.03832 | 0.1973 | 13.9 | settle, extracted array, other cells schematic |
+| SFDR, 1 Vpp at code 1 (dB) | 66 min, 72 stretch | 110.9 | 84.73 | 93.55 | sfdr, extracted array, other cells schematic |
 | Input-referred noise at code 16, estimate (uV) | 120 | 78.15 | 62.54 | 94.38 | noise, extracted array, other cells schematic |
-| Power (uW) | 500 at tt | 191.6 |  |  | main, extracted array, other cells schematic |
-| Offset, mean and 3 sigma of 30 samples (mV) | 2, stretch 1 | -0.0917 to 0.081 |  |  | gain, extracted array, other cells schematic |
-| Gain ratio sigma, worst code, 30 samples (%) | 0.3 | 0.1141 (code 1) |  |  | gain, extracted array, other cells schematic |
+| Power (uW) | 500 at tt | 191.8 |  |  | main, extracted array, other cells schematic |
+| Offset, mean and 3 sigma of 30 samples (mV) | 2, stretch 1 | -0.117 to 0.09 |  |  | gain, extracted array, other cells schematic |
+| Gain ratio sigma, worst code, 30 samples (%) | 0.3 | 0.09997 (code 2) |  |  | gain, extracted array, other cells schematic |
 | Phase margin, worst loop (deg) | 60 min | 84.87 | 63.83 | 85.27 | stab, extracted array, other cells schematic |
 | Samples from the supply ramp to a valid output | 10 | 2 | 1 | 2 | startup, extracted array, other cells schematic |
-| Comparator trip point against the threshold (mV) | 5 | 0.4564 | 0.2109 | 0.7898 | cmp, extracted array, other cells schematic |
-| Comparator nodes outside the rails (mV) | 0 | 129.6 | 143.4 | 137.3 | cmp, extracted array, other cells schematic |
+| Comparator trip point against the threshold (mV) | 5 | 1.241 | 1.241 | 0.9843 | cmp, extracted array, other cells schematic |
+| Comparator nodes outside the rails (mV) | 0 | 135.7 | 141.9 | 126.2 | cmp, extracted array, other cells schematic |
+| Comparator trip point under mismatch, mean and 3 sigma of 30 samples, both comparators at 0.2 and 0.8 V (mV) | 10 | -5.62 to 4.1 |  |  | cmp_mm, extracted array, other cells schematic |
+| Wrong decisions and extra trip transitions, both detector modes, code 1 | 0 | 0 | 0 | 0 | fw, extracted array, other cells schematic |
 | Largest device voltage above vdd (%) | 5 at ff_hot |  |  | 16.13 | stress, extracted array, other cells schematic |
 | Array code ratio error, worst code and side (%) | 0.3 | 0.04034 | 0.03562 | 0.04603 | array, extracted layout |
 | Array p against n, worst code (%) | 0.1 | 0.03541 | 0.03224 | 0.03704 | array, extracted layout |
 | Array area (um2) | reported | 19602 |  |  | array, extracted layout |
-| Model against transistors, gain at codes 1, 8 and 16 (%) | 0.5 | 0.1049 | 0.0832 | 0.1256 | model, Python model with block runs of the extracted array and schematic cells |
-| Samples from a 20 dB step to the settled code, worse of attack 0 and 15 | 1024 | 503 | 513 | 503 | model, Python model with block runs of the extracted array and schematic cells |
-| Trips after the code has settled | 0 | 0 | 0 | 0 | model, Python model with block runs of the extracted array and schematic cells |
+| Model against transistors, gain at codes 1, 8 and 16 (%) | 0.5 | 0.1078 | 0.08547 | 0.129 | model, Python model with block runs of the extracted array and schematic cells |
+| Samples from a 20 dB step to the settled code, worst of both modes and attack 0 and 15 | 1024 | 503 | 503 | 503 | model, Python model with block runs of the extracted array and schematic cells |
+| Trips after the code has settled, worst of both modes and attack 0 and 15 | 0 | 0 | 0 | 0 | model, Python model with block runs of the extracted array and schematic cells |
+| Samples beyond full scale after the code has settled, asymmetric record, full-wave | 0 | 0 | 0 | 0 | model, Python model with block runs of the extracted array and schematic cells |
 | agc_ctrl codes differing from the model's | 0 | 0 |  |  | ctrl, RTL, Icarus |
 | agc_ctrl unknown output bits after reset | 0 | 0 |  |  | reset, RTL, Icarus |
 | agc_ctrl route and DRC violations | 0 | 0 |  |  | flow, routed layout, OpenROAD |
@@ -56,7 +59,7 @@ A switched-capacitor CMFB sets the output common mode to vcm. Its 600 fF refresh
 
 Each comparator samples the held output during p2 onto two 200 fF units per side, with their latch-side plates on vcm until p2e falls, one delay stage before p2. After p2 the phase pth drives the output-side plates to vthp and vthn, so that each latch-side node moves by about 0.6 (vth - vout), and the StrongARM fires with the strobe one delay stage later, early in p1. Its regular-VT input pair (W = 8 um, L = 6 um) and the larger sampling capacitors hold the trip point to a sigma of about 1.6 mV at the held output under mismatch. The comparator has no latch of its own. It lowers one of two rails, aboveb or belowb, once it has decided, and both rails are high while the strobe is low.
 
-xcmp decides voutp - voutn > vthp - vthn, and xcmpn, with its inputs crossed, decides voutn - voutp > vthp - vthn. duragc_trip holds the one SR latch that drives trip. The latch is set when any enabled comparator decides above its threshold and reset only once every enabled comparator has decided below, so trip changes at most once per strobe and holds until the next strobe. The pin fw is latched while the strobe is low and gates the strobe of xcmpn, so a change of fw takes effect at the next strobe with no runt on trip. With fw = 0 xcmpn is never strobed and detection is half-wave (trip is 1 when voutp - voutn exceeds vthp - vthn). With fw = 1 trip is 1 when the held output exceeds the threshold in either polarity. Both comparators load each output in p2 by about 0.46 pF, whatever the mode.
+xcmp decides voutp - voutn > vthp - vthn, and xcmpn, with its inputs crossed, decides voutn - voutp > vthp - vthn. duragc_trip holds the one SR latch that drives trip. The latch is set when any enabled comparator decides above its threshold and reset only once every enabled comparator has decided below, so trip changes at most once per strobe and holds until the next strobe. The pin fw is latched while the strobe is low and gates the strobe of xcmpn, so a change of fw takes effect at the next strobe with no runt on trip. With fw = 0 xcmpn is never strobed and detection is half-wave (trip is 1 when voutp - voutn exceeds vthp - vthn). With fw = 1 trip is 1 when the held output exceeds the threshold in either polarity. Each comparator loads each output by about 0.46 pF in p2, in either mode (model bench, comparator load).
 
 The code k is registered on the rising edge of p1 and decoded to 15 thermometer select lines. It must be stable from 20 ns before that edge to 5 ns after it.
 
@@ -79,24 +82,26 @@ duragc_array is drawn by `layout/duragc_array.tcl` on an 8 by 8 grid of MIM unit
 <!-- benches: generated by make results -->
 | Bench | Purpose | Rows | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|---|---|
-| main | Whole channel at code 8: tone, held samples at the threshold plus and minus 20 mV, late code step | main_tt, main, power | 432 | 452 | 443 |
-| gain | Zero sample at code 16 and one sample at every code, 30 mismatch samples at tt | gain, offset, ratio_n1 to ratio_n16 | 273 | 299 | 281 |
-| settle | 1 V steps at code 16 against the same samples held for 25 and 50 us | settle, droop | 119 | 125 | 142 |
-| sfdr | Code 1, 1 Vpp, coherent 64-sample record | sfdr, sfdr_stretch | 948 | 1032 | 990 |
-| noise | .noise of the sampling and hold configurations, with kT/C | noise | 2 | 1 | 2 |
-| stab | Loop gain of the p1, p2 and CMFB loops, opamp gain against swing | stability | 117 | 61 | 184 |
-| startup | Supply ramp from all nodes at 0 V | startup | 203 | 221 | 210 |
-| stress | Rail-to-rail inputs at ff_hot, every device's VGS, VGD and VDS | stress |  |  | 129 |
-| cmp | Comparator with the clock generator's phases: trip point, rails, runt pulses | cmp_trip, cmp_rails, cmp_runts | 41 | 42 | 45 |
-| dec | Decoder alone through every code | dec_codes | 15 | 14 | 14 |
-| array | Extracted array alone: each code's capacitance against the feedback unit | array_ratio, array_sides | 4 | 4 | 4 |
-| model | Block runs for the model's parameters, transistors at codes 1, 8 and 16, AGC records in the model | model_gain, agc_reach, agc_quiet | 159 | 160 | 136 |
-| ctrl | agc_ctrl in Icarus replaying the model's trip sequences | ctrl_bench | 2 |  |  |
+| main | Whole channel at code 8 in full-wave mode: tone, held samples at the threshold plus and minus 20 mV, late code step | main_tt, main, power | 846 | 900 | 825 |
+| gain | Zero sample at code 16 and one sample at every code, 30 mismatch samples at tt | gain, offset, ratio_n1 to ratio_n16 | 533 | 544 | 553 |
+| settle | 1 V steps at code 16 against the same samples held for 25 and 50 us | settle, droop | 252 | 258 | 233 |
+| sfdr | Code 1, 1 Vpp, coherent 64-sample record | sfdr, sfdr_stretch | 1512 | 1770 | 1520 |
+| noise | .noise of the sampling and hold configurations, with kT/C | noise | 3 | 2 | 2 |
+| stab | Loop gain of the p1, p2 and CMFB loops, opamp gain against swing | stability | 209 | 88 | 277 |
+| startup | Supply ramp from all nodes at 0 V | startup | 365 | 380 | 360 |
+| stress | Rail-to-rail inputs at ff_hot, every device's VGS, VGD and VDS | stress |  |  | 253 |
+| cmp | Comparator with the clock generator's phases: trip point, rails, runt pulses | cmp_trip, cmp_rails, cmp_runts | 121 | 130 | 124 |
+| cmp_mm | Two comparators alone, one wired for negative peaks, bisection to 0.25 mV over about 31 mV at 0.2 and 0.8 V, 30 mismatch samples at tt (time of one of the 60 runs) | cmp_offset, cmp_offset_neg | 26 |  |  |
+| fw | Whole channel at code 1 in both detector modes: samples about the threshold, a polarity reversal, fw changes | fw_decisions | 340 | 366 | 334 |
+| dec | Decoder alone through every code | dec_codes | 21 | 21 | 20 |
+| array | Extracted array alone: each code's capacitance against the feedback unit | array_ratio, array_sides | 6 | 6 | 8 |
+| model | Block runs for the model's parameters, transistors at codes 1, 8 and 16, AGC records in the model in both modes | model_gain, agc_reach, agc_quiet, agc_asym | 303 | 317 | 304 |
+| ctrl | agc_ctrl in Icarus replaying the model's trip sequences | ctrl_bench | 3 |  |  |
 | reset | agc_ctrl reset test in Icarus | ctrl_reset | 0 |  |  |
-| flow | agc_ctrl through the OpenROAD flow on sky130hd, timed at slow and fast | ctrl_route, ctrl_setup, ctrl_hold | 204 |  |  |
+| flow | agc_ctrl through the OpenROAD flow on sky130hd, timed at slow and fast | ctrl_route, ctrl_setup, ctrl_hold | 276 |  |  |
 <!-- end of benches -->
 
-The times are the elapsed seconds of one single-thread run in the last whole CI run on a clean clone, in which eight runs shared eight cores with nothing else running. That whole run needed 17,930 CPU-seconds of user time and 43 minutes. The model, ctrl, reset and flow benches are command benches, whose time runs from the command's start to its log. The cost of a channel period, and what was done to cut it, is in doc/cpu.rst.
+The times are the elapsed seconds of one single-thread run in the last whole CI run on a clean clone, in which eight runs shared eight cores with nothing else running. That whole run needed 34,841 CPU-seconds of user time and 86 minutes, over the plan's ceiling of 30,000 CPU-seconds and 80 minutes, because the full-wave detector nearly doubled the cost of a channel period (signoff/pending, doc/cpu.rst). The cmp_mm time is that of one of its 60 runs. The model, ctrl, reset and flow benches are command benches, whose time runs from the command's start to its log. The cost of a channel period, and what was done to cut it, is in doc/cpu.rst.
 
 ## Commands
 
