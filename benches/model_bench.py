@@ -211,10 +211,6 @@ def asymmetric_figures(asymmetric):
         figures[f"asym_trips_fw{fw}"] = record.trips
         figures[f"asym_code_fw{fw}"] = record.code
         figures[f"asym_settled_fw{fw}"] = record.settled
-
-    # the datasheet's names for the half-wave record
-    figures["halfwave_trips"] = asymmetric[0].trips
-    figures["halfwave_over_full_scale"] = asymmetric[0].over
     return figures
 
 

@@ -229,7 +229,7 @@ def test_asymmetric_figures_of_both_modes():
     figures = model_bench.asymmetric_figures(records_by_mode)
     assert figures["asym_over_fw1"] == 0 and figures["asym_over_fw0"] == 380
     assert figures["asym_code_fw1"] == 6 and figures["asym_trips_fw1"] == 113
-    assert figures["halfwave_trips"] == 0 and figures["halfwave_over_full_scale"] == 380
+    assert figures["asym_trips_fw0"] == 0 and figures["asym_settled_fw1"] == 468
 
 
 def test_trip_point_midway_and_at_range_ends():
