@@ -1,7 +1,7 @@
 duragc full-wave mode: code 1, decisions at vth +/- 20 mV of both signs, fw set, cleared and changed near strobes
 .include $ROOT/netlist/duragc_chan.spice
 
-.param per=10u t0=100n warm=4 nsample=12
+.param per=10u t0=100n warm=2 nsample=12
 .param vth=0.4 hi={vth+0.02} lo={vth-0.02}
 .param ts={t0+warm*per} tend={ts+nsample*per+1.5u}
 * fw edges meant to land just before a strobe end this long after the period starts, and the

@@ -1,7 +1,7 @@
 duragc gain: zero sample at code 16, then 0.5 V differential output at every code
 .include $ROOT/netlist/duragc_chan.spice
 
-.param per=10u t0=100n warm=4
+.param per=10u t0=100n warm=2
 .param tcode={t0+(warm+1)*per-per/4} tend={tcode+16.25*per+0.1u}
 
 vdd vdd 0 {vdd}

@@ -1,10 +1,11 @@
 duragc main function: code 8 tone, detector at vth +/- 20 mV, late code step
 .include $ROOT/netlist/duragc_chan.spice
 
-.param per=10u t0=100n warm=4 ntone=20 ndc=4 nstep=3
+.param per=10u t0=100n warm=2 ntone=20 ndc=4 nstep=3
 .param vth=0.4 gain=8 apk={0.6/gain} ftone={3/(20*per)}
 .param ttone={t0+warm*per} tdc={ttone+ntone*per} tstep={tdc+ndc*per}
-.param tend={tstep+(nstep+1)*per}
+* the record ends 1.5 us after the last judged hold, past the trip read 1 us after it
+.param tend={tstep+nstep*per+1.5u}
 
 * supplies and references, each through 1 kohm
 vdd vdd 0 {vdd}
@@ -45,10 +46,12 @@ xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 fw trip dur
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
+.tran 50n {tend} 0 250n
+
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(sig) v(trip) v(fw) v(xdut.p2) v(xdut.p1e) i(vdd) v(vthp) v(vthn)
-tran 50n 360.1u 0 250n
+run
 set wr_singlescale
 set wr_vecnames
 wrdata main.dat v(voutp) v(voutn) v(sig) v(trip) v(fw) v(xdut.p2) v(xdut.p1e) i(vdd) v(vthp) v(vthn)

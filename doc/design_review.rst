@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The switched-capacitor CMFB has no DC path, so after 3 periods 30 to 51 % of its error remains
      - risks sfdr, offset, gain, main
      - Measure only after the warm-up that the start-up bench shows, check once that doubling it moves nothing
-     - startup bench: the output is valid from the second sample at every corner. In the mismatch samples, however, the output common mode took about nine periods to settle, which moved the gain bench's ratios when its warm-up was doubled. With the CMFB's refresh capacitors raised to six times its sense capacitors (doc/failures/cmfb-slow-warm-up.rst), the gain and main benches warm up for four periods and the settle and sfdr benches for six, and each warm-up moved no figure when doubled (doc/warmup_doubling.rst)
+     - startup bench: the output is valid from the second sample at every corner. In the mismatch samples, however, the output common mode took about nine periods to settle, which moved the gain bench's ratios when its warm-up was doubled. With the CMFB's refresh capacitors raised to six times its sense capacitors (doc/failures/cmfb-slow-warm-up.rst), the gain and main benches warmed up for four periods and the settle and sfdr benches for six, and each warm-up moved no figure when doubled. The gain, main and fw benches and the model bench's channel run now warm up for two periods, which moves every ratio by at most 0.0013 % against four and eight (doc/warmup_doubling.rst)
    * - 6
      - The main bench never came near the threshold, and kickback on a reference behind 1 kOhm moves the trip point by about 10 mV
      - risks main
@@ -148,7 +148,7 @@ With every row of the specification met, the plan gained a full-wave detector an
      - With trip the OR of two separately latched decisions, a sample above +0.4 V followed by one at -0.42 V makes xcmp clear 0.2 to 0.5 ns before xcmpn sets, and trip goes 1, 0, 1 in one strobe
      - blocks cmp_runts on trip
      - One SR latch in duragc_trip, set by any enabled comparator deciding above and reset only when every enabled one has decided below. The comparators export decision rails and hold no latch of their own
-     - fw bench at every corner, row fw_decisions: no wrong decision, lost decision or extra transition at any corner, with 6 trips in the 12 judged samples. The planted fault tests/faults/trip_reset_one_side.patch takes the reset from xcmp alone and fails the row with 8 errors at every corner (4 wrong decisions, 3 decisions lost before the next sample and one extra transition). A first cut that buffered trip from the latch's other node hid the fault (doc/failures/trip-fault-masked.rst)
+     - fw bench at every corner, row fw_decisions: no wrong decision, lost decision or extra transition at any corner, with 6 trips in the 12 judged samples. The planted fault tests/faults/trip_reset_one_side.patch takes the reset from xcmp alone and failed the row with 8 errors at every corner (4 wrong decisions, 3 decisions lost before the next sample and one extra transition). Since the cut of the whole run's CPU (doc/cpu.rst) the fault is run at tt alone, against the row fw_decisions_tt, which it fails with the same 8 errors in a run of the fault with two warm-up periods. A first cut that buffered trip from the latch's other node hid the fault (doc/failures/trip-fault-masked.rst)
    * - 19
      - The planned additions with xcmpn and the extracted core add about 470 period-equivalents and 10 to 25 % to a period, about 32,000 to 38,000 CPU-seconds against 27,000
      - risks CI

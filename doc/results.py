@@ -59,7 +59,7 @@ BENCHES = [
     ("cmp_mm", "duragc", "Two comparators alone, one wired for negative peaks, bisection to 0.25 mV over about 31 mV at 0.2 and 0.8 V, "
      "30 mismatch samples at tt (time of one of the 60 runs)", "cmp_offset, cmp_offset_neg"),
     ("fw", "duragc", "Whole channel at code 1 in both detector modes: samples about the threshold, a polarity reversal, fw changes",
-     "fw_decisions"),
+     "fw_decisions, fw_decisions_tt"),
     ("dec", "duragc", "Decoder alone through every code", "dec_codes"),
     ("array", "duragc_array", "Extracted array alone: each code's capacitance against the feedback unit", "array_ratio, array_sides"),
     ("model", "duragc", "Block runs for the model's parameters, transistors at codes 1, 8 and 16, AGC records in the model in both modes",

@@ -1,7 +1,7 @@
 duragc model comparison: zero sample at code 16, then 0.5 V differential output at codes 1, 8 and 16
 .include $ROOT/netlist/duragc_chan.spice
 
-.param per=10u t0=100n warm=4
+.param per=10u t0=100n warm=2
 .param tcode={t0+(warm+1)*per-per/4} tend={tcode+3.25*per+0.1u}
 
 vdd vdd 0 {vdd}
