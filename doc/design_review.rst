@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The switched-capacitor CMFB has no DC path, so after 3 periods 30 to 51 % of its error remains
      - risks sfdr, offset, gain, main
      - Measure only after the warm-up that the start-up bench shows, check once that doubling it moves nothing
-     - startup bench: the output is valid from the second sample at every corner. In the mismatch samples, however, the output common mode took about nine periods to settle, which moved the gain bench's ratios when its warm-up was doubled. With the CMFB's refresh capacitors raised to six times its sense capacitors (doc/failures/cmfb-slow-warm-up.rst), the gain and main benches warmed up for four periods and the settle and sfdr benches for six, and each warm-up moved no figure when doubled. The gain, main and fw benches and the model bench's channel run now warm up for two periods, which moves every ratio by at most 0.0013 % against four and eight (doc/warmup_doubling.rst)
+     - startup bench: the output is valid from the second sample at every corner. In the mismatch samples, however, the output common mode took about nine periods to settle, which moved the gain bench's ratios when its warm-up was doubled. With the CMFB's refresh capacitors raised to six times its sense capacitors (doc/failures/cmfb-slow-warm-up.rst), the gain and main benches warmed up for four periods and the settle and sfdr benches for six, and each warm-up moved no figure when doubled. The gain, main and fw benches and the model bench's channel run now warm up for two periods, which moves every ratio by at most 0.0013 % against four (doc/warmup_doubling.rst)
    * - 6
      - The main bench never came near the threshold, and kickback on a reference behind 1 kOhm moves the trip point by about 10 mV
      - risks main
