@@ -104,4 +104,45 @@ No capacitors on the comparator's dp, dn, ap and an  465          2,784       18
 No capacitors in duragc_trip                         463          2,711       19.1 s, no gain
 ===================================================  ===========  ==========  ===============
 
-The detector therefore costs about a third more per period, against the 10 % that was planned. Its second comparator is about a third of that, and the rest comes from the larger comparator and duragc_trip, whose 75 transistors and 25 MIM capacitors more than before (598 devices in the stress count, against 523) make each iteration dearer. Neither the slow tail switch nor the added capacitors cost time points. The same commit before the detector cost 16.0 s a period here with six runs at once, where the run before needed about 13 s a period with eight, so this machine is also slower than the one of the earlier CI runs, and the two factors together nearly doubled the benches' times. No cut has been made yet.
+The detector therefore costs about a third more per period, against the 10 % that was planned. Its second comparator is about a third of that, and the rest comes from the larger comparator and duragc_trip, whose 75 transistors and 25 MIM capacitors more than before (598 devices in the stress count, against 523) make each iteration dearer. Neither the slow tail switch nor the added capacitors cost time points. The same commit before the detector cost 16.0 s a period here with six runs at once, where the run before needed about 13 s a period with eight, so this machine is also slower than the one of the earlier CI runs, and the two factors together nearly doubled the benches' times. The cut that followed is in the next section.
+
+Cut after the full-wave detector
+--------------------------------
+
+The run folders of that whole CI run give each run's time from its deck to its log, a single-thread run with eight runs sharing the cores. Summed over corners and samples:
+
+=======================================  =======  ============
+Bench                                    Runs     CPU (s)
+=======================================  =======  ============
+gain (3 corners and 30 samples)          33       18,803
+sfdr                                     3        4,804
+main                                     3        2,574
+cmp_mm                                   60       1,770
+startup                                  3        1,106
+fw                                       3        1,042
+model                                    3        925
+settle                                   3        745
+fault trip_reset_one_side (fw)           3        707
+fault cmp_threshold_side (model)         3        587
+stab                                     3        574
+cmp                                      3        378
+flow, stress, dec and the rest           9        about 650
+=======================================  =======  ============
+
+The gain bench is more than half of the whole. Its 33 runs are set by the locked rows, so only the periods of each run and the cost of a period can be cut.
+
+A three-period copy of the profile deck, run by hand without the sign-off's start-up file, took 42 to 44 s alone and 51 to 58 s each with four, six or eight copies at once. Sharing the cores therefore adds about a quarter to each run, where three quarters were measured above, and it adds the same with four runs at once as with eight, so running fewer at once would save no CPU and would lengthen the run. The sign-off's start-up file sets ngspice's HSPICE compatibility (ngbehavior=hsa), without which the kit's models give other figures (r1 of the gain bench at tt -0.198 % against -0.151 %). In a paired run of the same copy with and without it, the run with it needed 55.7 s of analysis for 8,825 iterations and the run without it 33.7 s for 8,527, so an iteration costs about half as much again under the sign-off's settings as in the hand-run copies of this page.
+
+What was cut:
+
+- The main deck simulated four periods after its last judged hold. Its record now ends 1.5 us after that hold, past the detector read.
+- The gain, main and fw benches and the model bench's channel run warm up for two periods instead of four, checked against four and eight periods at tt, in mismatch sample 18 and at the other corners (doc/warmup_doubling.rst). The gain bench's runs fall from 21 to 19 periods, the main bench's from 36 to 29 and the fw bench's from 16 to 14.
+- The planted fault of duragc_trip fails the fw bench's row at tt alone (fw_decisions_tt, beside fw_decisions at every corner), so it runs one fw run instead of three. A run of the fault with two warm-up periods failed that row with the same 8 errors as before.
+
+What was tried and not adopted:
+
+- The gain bench holds 0.5 V at every code, on the detector's threshold, so that its comparator resolves an input at its trip point each period. With the threshold at 0.8 V the same run at tt needed 59,045 iterations and 10,094 time points against 57,454 and 9,836, and the held figures moved by up to 0.0008 %. The threshold stays.
+- The same change in the startup bench (threshold 0.6 V in place of the 0.4 V it holds) left its time unchanged (332 s against 332 s).
+- A clock source edge of 0.2 ns in place of 1 ns before the bench's kit buffer took 3 % of the iterations off a three-period copy of the profile deck, no more than the spread that small changes of a deck give (the threshold change above moved them by 2.8 %), and was not adopted.
+
+The whole CI run on a clean clone of the commit with these cuts (``bash .ci/run`` under ``/usr/bin/time``, eight cores, nothing else running) needed 26,956 CPU-seconds of user time and 65 minutes 47 seconds, within the ceiling of 30,000 CPU-seconds and 80 minutes. The machine was faster in this run than in the one before: the benches that did not change took 12 to 30 % less time (sfdr 4,804 s against 4,109 s in all, cmp_mm 1,770 s against 1,427 s, startup 1,106 s against 911 s, settle 745 s against 659 s, stab 574 s against 399 s, cmp 378 s against 320 s). Summed over its runs, the gain bench fell from 18,803 s to 14,323 s, the main bench from 2,574 s to 1,861 s, the fw bench from 1,042 s to 856 s and the planted duragc_trip fault from 1,077 s to 300 s. Taking the unchanged benches' ratio of about 0.84 as the machine's share, the cuts saved about 3,100 CPU-seconds, and the same work at the speed of the run before would have needed about 32,000 CPU-seconds, over the ceiling. The margin therefore rests on the machine, and the cost of a period (the clock generator, the decoder and the detector) is where a lasting cut has to come from.

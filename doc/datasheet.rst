@@ -132,9 +132,9 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - main, extracted array, other cells schematic
    * - Gain error, worst of 16 codes (%)
      - 2
-     - 0.1614
+     - 0.1611
      - 0.1563
-     - 0.1755
+     - 0.1749
      - gain, extracted array, other cells schematic
    * - Settling error, 1 V step at code 16 (mV)
      - 1
@@ -168,13 +168,13 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - main, extracted array, other cells schematic
    * - Offset, mean and 3 sigma of 30 samples (mV)
      - 2, stretch 1
-     - -0.117 to 0.09
+     - -0.121 to 0.0938
      - 
      - 
      - gain, extracted array, other cells schematic
    * - Gain ratio sigma, worst code, 30 samples (%)
      - 0.3
-     - 0.09997 (code 2)
+     - 0.1043 (code 2)
      - 
      - 
      - gain, extracted array, other cells schematic
@@ -240,9 +240,9 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - array, extracted layout
    * - Model against transistors, gain at codes 1, 8 and 16 (%)
      - 0.5
-     - 0.1078
+     - 0.1082
      - 0.08547
-     - 0.129
+     - 0.1297
      - model, Python model with block runs of the extracted array and schematic cells
    * - Samples from a 20 dB step to the settled code, worst of both modes and attack 0 and 15
      - 1024

@@ -79,6 +79,8 @@ After the full-wave detector, the whole CI run went over its CPU ceiling (doc/cp
 
 With two periods all sixteen ratios lie within 0.0013 % of their values with four (sample 18; 0.00066 % at tt, 0.00014 % at ss_cold, 0.00098 % at ff_hot), and the offset within 0.0003 mV; three periods already agree within 0.0002 %. The largest difference is under a two-hundredth of the ratio row's 0.3 % and about a twentieth of the smallest sigma of the thirty samples in the CI run (0.033 % at code 16). The main bench keeps its worst error within 0.001 mV, and the main and fw benches keep every decision. The gain, main and fw benches and the model bench's channel run therefore warm up for two periods. r16 of the nominal run with eight periods again carries the step error of doc/failures/edge-step-error.rst (-0.160 %).
 
+The whole CI runs before and after the cut compare all thirty samples, each gain run with four and then two warm-up periods and otherwise the same deck. Sample 18 was not the one that moved most: the largest change of any ratio within a sample was 0.014 % (sample 9, with its offset 0.0043 mV), the median over the samples 0.0038 %, and one code of sample 11 moved by 0.030 %, a single held sample as in doc/failures/edge-step-error.rst. The statistics moved accordingly: the worst ratio sigma from 0.09997 % to 0.1043 % (code 2) and the offset's mean and 3 sigma from -0.117 to +0.090 mV to -0.121 to +0.094 mV, both a few percent of themselves and wider, against limits of 0.3 % and 2 mV. The samples' common mode therefore still settles in some samples during the third and fourth periods, and the two-period figures carry that residue; three periods would cut it to about a seventh, by the runs above, at one more period in each of the 33 gain runs.
+
 The main deck had also simulated four periods beyond its last judged hold. Its record now ends 1.5 us after that hold, past the detector read 1 us after it, which with the shorter warm-up cuts the deck from 36 periods to 29.
 
 Earlier runs
