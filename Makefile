@@ -1,4 +1,4 @@
-CELLS := duragc_bootsw duragc_ota duragc_cmfb duragc_array duragc_cmp duragc_trip duragc_bias duragc_clkgen duragc_dec
+CELLS := duragc_bootsw duragc_ota duragc_cmfb duragc_clamp duragc_array duragc_cmp duragc_trip duragc_bias duragc_clkgen duragc_dec
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3

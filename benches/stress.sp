@@ -1,4 +1,4 @@
-duragc device stress: inputs driven from 0 V to vdd at code 16, every device's VGS, VGD and VDS
+duragc device stress: inputs driven from 0 V to vdd, code steps, every device's VGS, VGD and VDS
 .include $ROOT/netlist/duragc_chan.spice
 
 .param per=10u t0=100n
@@ -24,12 +24,19 @@ rinn inns vinn 1k
 
 vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
 xbclk clks 0 0 vddb vddb clk sky130_fd_sc_hd__buf_4
-vkone kones 0 {vdd}
-xbk kones 0 0 vddb vddb kone sky130_fd_sc_hd__buf_2
+* code 15, then 0, 15, 7 and 8, each change in mid hold, and 15 from the first step on
+vk0 k0s 0 pwl(0 {vdd} 9.6u {vdd} 9.601u 0 19.6u 0 19.601u {vdd} 39.6u {vdd} 39.601u 0 49.6u 0 49.601u {vdd})
+vk1 k1s 0 pwl(0 {vdd} 9.6u {vdd} 9.601u 0 19.6u 0 19.601u {vdd} 39.6u {vdd} 39.601u 0 49.6u 0 49.601u {vdd})
+vk2 k2s 0 pwl(0 {vdd} 9.6u {vdd} 9.601u 0 19.6u 0 19.601u {vdd} 39.6u {vdd} 39.601u 0 49.6u 0 49.601u {vdd})
+vk3 k3s 0 pwl(0 {vdd} 9.6u {vdd} 9.601u 0 19.6u 0 19.601u {vdd} 29.6u {vdd} 29.601u 0 39.6u 0 39.601u {vdd})
+xbk0 k0s 0 0 vddb vddb k0 sky130_fd_sc_hd__buf_2
+xbk1 k1s 0 0 vddb vddb k1 sky130_fd_sc_hd__buf_2
+xbk2 k2s 0 0 vddb vddb k2 sky130_fd_sc_hd__buf_2
+xbk3 k3s 0 0 vddb vddb k3 sky130_fd_sc_hd__buf_2
 vfw fws 0 {vdd}
 xbfw fws 0 0 vddb vddb fw sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk kone kone kone kone fw trip duragc_chan
+xdut vdd 0 vinp vinn voutp voutn vcm vthp vthn ibias clk k3 k2 k1 k0 fw trip duragc_chan
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 

@@ -30,6 +30,8 @@ KEY_ROWS = [
      ["cmp_offset", "cmp_offset_neg"], "10", "cmp_mm"),
     ("Wrong decisions and extra trip transitions, both detector modes, code 1", "duragc", ["fw_decisions"], "0", "fw"),
     ("Largest device voltage above vdd (%)", "duragc", ["stress"], "5 at ff_hot", "stress"),
+    ("Held sample after an overload at the rails against the same sample before, code 16 (mV)", "duragc", ["overload"], "1", "overload"),
+    ("Summing nodes inside the rails during the overload (V)", "duragc", ["overload_rails"], "0.05 min", "overload"),
     ("Array code ratio error, worst code and side (%)", "duragc_array", ["array_ratio"], "0.3", "array"),
     ("Array p against n, worst code (%)", "duragc_array", ["array_sides"], "0.1", "array"),
     ("Array area (um2)", "duragc_array", ["array_area"], "reported", "array"),
@@ -54,7 +56,8 @@ BENCHES = [
     ("noise", "duragc", ".noise of the sampling and hold configurations, with kT/C", "noise"),
     ("stab", "duragc", "Loop gain of the p1, p2 and CMFB loops, opamp gain against swing", "stability"),
     ("startup", "duragc", "Supply ramp from all nodes at 0 V", "startup"),
-    ("stress", "duragc", "Rail-to-rail inputs at ff_hot, every device's VGS, VGD and VDS", "stress"),
+    ("stress", "duragc", "Rail-to-rail inputs and code steps at ff_hot, every device's VGS, VGD and VDS", "stress"),
+    ("overload", "duragc", "Code 16, half-scale samples before and after five samples with the inputs at opposite rails, both polarities", "overload, overload_rails, overload_rails_tt"),
     ("cmp", "duragc", "Comparator with the clock generator's phases: trip point, rails, runt pulses", "cmp_trip, cmp_rails, cmp_runts"),
     ("cmp_mm", "duragc", "Two comparators alone, one wired for negative peaks, bisection to 0.25 mV over about 31 mV at 0.2 and 0.8 V, "
      "30 mismatch samples at tt (time of one of the 60 runs)", "cmp_offset, cmp_offset_neg"),

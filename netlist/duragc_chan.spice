@@ -20,6 +20,9 @@ xota vdd vss sumn sump voutp voutn vcmfb ibn ibcas duragc_ota
 xcmfb vdd vss voutp voutn vcm vcmfb ibn p1 p1b p2 p2b duragc_cmfb
 xbias vdd vss ibias ibn ibcas duragc_bias
 
+* overload clamps on the summing nodes
+xclamp vdd vss sump sumn ibn duragc_clamp
+
 * level detector
 * xcmpn sees the outputs crossed, so it decides voutn - voutp > vthp - vthn
 xcmp vdd vss voutp voutn vthp vthn vcm p2 p2b p2e p2eb pth pthb strobe abp blp duragc_cmp

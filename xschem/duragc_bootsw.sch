@@ -54,6 +54,7 @@ C {iopin.sym} -400 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -410 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -380 0 0 {name=p3 lab=clk}
 C {ipin.sym} -400 -350 0 0 {name=p4 lab=clkb}
+T {clkb is kept as a port but no longer used} -360 -357 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=in}
 C {iopin.sym} -400 -290 0 0 {name=p6 lab=out}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -62,12 +63,13 @@ C {lab_pin.sym} -50 0 0 0 {name=l2 lab=gate}
 C {lab_pin.sym} 20 50 2 0 {name=l3 lab=in}
 C {lab_pin.sym} 50 0 2 0 {name=l4 lab=vss}
 T {main switch, lvt, w=8 for about 125 ohm at 0.92 vdd drive} -60 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -50 2 0 {name=l5 lab=in}
 C {lab_pin.sym} 150 0 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 220 50 2 0 {name=l7 lab=bottom}
 C {lab_pin.sym} 250 0 2 0 {name=l8 lab=vss}
-T {ties bottom plate to in, w=2 settles the boost in about 1 ns} 140 100 0 0 0.2 0.2 {}
+T {ties bottom plate to in. minimum, so that m2 wins at turn-off: a wider m5 held bottom, and
+the gate with it, at in while m2 pulled, which dragged the input and bus down after the sample} 140 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M6 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -50 2 0 {name=l9 lab=connect}
 C {lab_pin.sym} 350 0 0 0 {name=l10 lab=cascode}
@@ -92,12 +94,13 @@ C {lab_pin.sym} 150 300 0 0 {name=l22 lab=hold}
 C {lab_pin.sym} 220 350 2 0 {name=l23 lab=vss}
 C {lab_pin.sym} 250 300 2 0 {name=l24 lab=vss}
 T {bottom plate reset, w=1 so the top plate falls slowly enough for m4 to keep gate with it} 140 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 250 2 0 {name=l25 lab=cascode}
 C {lab_pin.sym} 750 300 0 0 {name=l26 lab=hold}
 C {lab_pin.sym} 820 350 2 0 {name=l27 lab=bottom}
 C {lab_pin.sym} 850 300 2 0 {name=l28 lab=vss}
-T {gate pull-down into bottom, so m9 never sees more than the cap voltage} 740 370 0 0 0.2 0.2 {}
+T {gate pull-down into bottom, so m9 never sees more than the cap voltage. as wide as m9, so the gate
+falls with bottom} 740 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -350 2 0 {name=l29 lab=vdd}
 C {lab_pin.sym} -50 -300 0 0 {name=l30 lab=gate}
@@ -148,7 +151,7 @@ C {capa.sym} 1600 300 0 0 {name=C8 m=1 value=2f footprint=1206 device="ceramic c
 C {lab_pin.sym} 1600 270 0 0 {name=l59 lab=hold}
 C {lab_pin.sym} 1600 330 0 0 {name=l60 lab=vss}
 T {wire loads} 1000 380 0 0 0.2 0.2 {}
-N 1220 -330 1220 -350 {lab=clkb}
+N 1220 -330 1220 -350 {lab=vdd}
 N 1180 -300 1150 -300 {lab=clk}
 N 1220 -270 1220 -250 {lab=hold}
 N 1220 -300 1250 -300 {lab=vdd}
@@ -157,11 +160,12 @@ N 1180 0 1150 0 {lab=clk}
 N 1220 30 1220 50 {lab=vss}
 N 1220 0 1250 0 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -350 2 0 {name=l61 lab=clkb}
+C {lab_pin.sym} 1220 -350 2 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1150 -300 0 0 {name=l62 lab=clk}
 C {lab_pin.sym} 1220 -250 2 0 {name=l63 lab=hold}
 C {lab_pin.sym} 1250 -300 2 0 {name=l64 lab=vdd}
-T {hold = clkb and not clk, turn-off waits for the later edge, minimum size} 1140 -200 0 0 0.2 0.2 {}
+T {hold is clk inverted from vdd, minimum size. passed from clkb while clk was low, hold
+followed the overshoot of p1b as p1 rose, to 2.11 v at ff_hot} 1140 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -50 2 0 {name=l65 lab=hold}
 C {lab_pin.sym} 1150 0 0 0 {name=l66 lab=clk}

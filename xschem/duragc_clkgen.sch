@@ -47,15 +47,30 @@ C {sky130_stdcells/inv_1.sym} 1000 -400 0 0 {name=xs3b VGND=vss VNB=vss VPB=vdd 
 C {lab_pin.sym} 960 -400 0 0 {name=l17 lab=slow3}
 C {lab_pin.sym} 1040 -400 0 1 {name=l18 lab=tap3}
 T {each stage is a weak inverter into 2 pF and a restoring inverter, about 7 ns rising and 13 ns falling at tt} 0 -320 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1200 -400 0 0 {name=xs4a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 -400 0 0 {name=l19 lab=tap3}
+C {lab_pin.sym} 1240 -400 0 1 {name=l20 lab=slow4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -370 0 0 {name=C4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -400 0 0 {name=l21 lab=slow4}
+C {lab_pin.sym} 1300 -340 0 0 {name=l22 lab=vss}
+C {sky130_stdcells/inv_1.sym} 1400 -400 0 0 {name=xs4b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1360 -400 0 0 {name=l23 lab=slow4}
+C {lab_pin.sym} 1440 -400 0 1 {name=l24 lab=tap4}
+T {short stage, about 1 ns at ff_hot: p1e rises after p1, so the vcm switch holds the feedback plate
+before the autozero switch closes} 1160 -320 0 0 0.2 0.2 {}
 T {phases} 0 -200 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand2_1.sym} 0 -100 0 0 {name=xp1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -60 -120 0 0 {name=l101 lab=tap3}
 C {lab_pin.sym} -60 -80 0 0 {name=l102 lab=tap1}
 C {lab_pin.sym} 60 -100 0 1 {name=l103 lab=p1_node}
 C {sky130_stdcells/nand2_1.sym} 300 -100 0 0 {name=xp1e VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 240 -120 0 0 {name=l104 lab=tap3}
+C {lab_pin.sym} 240 -120 0 0 {name=l104 lab=tap4}
 C {lab_pin.sym} 240 -80 0 0 {name=l105 lab=clk}
 C {lab_pin.sym} 360 -100 0 1 {name=l106 lab=p1e_node}
+C {sky130_stdcells/nand2_1.sym} 300 -250 0 0 {name=xst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 240 -270 0 0 {name=l140 lab=tap3}
+C {lab_pin.sym} 240 -230 0 0 {name=l141 lab=clk}
+C {lab_pin.sym} 360 -250 0 1 {name=l142 lab=strobe_node}
 C {sky130_stdcells/nor2_1.sym} 600 -100 0 0 {name=xp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 540 -120 0 0 {name=l107 lab=tap1}
 C {lab_pin.sym} 540 -80 0 0 {name=l108 lab=tap2}
@@ -82,11 +97,11 @@ C {lab_pin.sym} 40 200 0 1 {name=l118 lab=p1b}
 C {sky130_stdcells/inv_2.sym} 300 100 0 0 {name=xd3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 260 100 0 0 {name=l119 lab=p1e_node}
 C {lab_pin.sym} 340 100 0 1 {name=l120 lab=p1e}
-C {sky130_stdcells/inv_1.sym} 300 200 0 0 {name=xd4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 300 200 0 0 {name=xd4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 260 200 0 0 {name=l121 lab=p1e}
 C {lab_pin.sym} 340 200 0 1 {name=l122 lab=p1eb}
 C {sky130_stdcells/inv_1.sym} 300 300 0 0 {name=xd11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 260 300 0 0 {name=l123 lab=p1e_node}
+C {lab_pin.sym} 260 300 0 0 {name=l123 lab=strobe_node}
 C {lab_pin.sym} 340 300 0 1 {name=l124 lab=strobe}
 C {sky130_stdcells/inv_2.sym} 600 100 0 0 {name=xd5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 560 100 0 0 {name=l125 lab=p2_node}
@@ -103,6 +118,27 @@ C {lab_pin.sym} 1240 100 0 1 {name=l132 lab=pth}
 C {sky130_stdcells/inv_2.sym} 1200 200 0 0 {name=xd10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1160 200 0 0 {name=l133 lab=pth}
 C {lab_pin.sym} 1240 200 0 1 {name=l134 lab=pthb}
+T {phase line loads} 0 420 0 0 0.3 0.3 {}
+T {the drawn array runs p1, p1b, p1e, p1eb, p2 and p2b side by side with 11 to 21 fF between
+neighbours. The loads slow each edge enough that a neighbour held at a rail is not kicked past it} 0 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 560 0 0 {name=CL1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 530 0 0 {name=l150 lab=p1}
+C {lab_pin.sym} 0 590 0 0 {name=l151 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 560 0 0 {name=CL2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 150 530 0 0 {name=l152 lab=p1b}
+C {lab_pin.sym} 150 590 0 0 {name=l153 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 560 0 0 {name=CL3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 530 0 0 {name=l154 lab=p1e}
+C {lab_pin.sym} 300 590 0 0 {name=l155 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 560 0 0 {name=CL4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 450 530 0 0 {name=l156 lab=p1eb}
+C {lab_pin.sym} 450 590 0 0 {name=l157 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 560 0 0 {name=CL5 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 530 0 0 {name=l158 lab=p2}
+C {lab_pin.sym} 600 590 0 0 {name=l159 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 560 0 0 {name=CL6 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 750 530 0 0 {name=l160 lab=p2b}
+C {lab_pin.sym} 750 590 0 0 {name=l161 lab=vss}
 T {wire loads} 1200 -560 0 0 0.3 0.3 {}
 C {capa.sym} 1200 -450 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1200 -480 0 0 {name=l55 lab=tap1}
@@ -119,6 +155,12 @@ C {lab_pin.sym} 1500 -420 0 0 {name=l62 lab=vss}
 C {capa.sym} 1600 -450 0 0 {name=CW5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 -480 0 0 {name=l63 lab=p1e_node}
 C {lab_pin.sym} 1600 -420 0 0 {name=l64 lab=vss}
+C {capa.sym} 1800 -450 0 0 {name=CW7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 -480 0 0 {name=l67 lab=strobe_node}
+C {lab_pin.sym} 1800 -420 0 0 {name=l68 lab=vss}
+C {capa.sym} 2200 -450 0 0 {name=CW21 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2200 -480 0 0 {name=l95 lab=tap4}
+C {lab_pin.sym} 2200 -420 0 0 {name=l96 lab=vss}
 C {capa.sym} 1700 -450 0 0 {name=CW6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1700 -480 0 0 {name=l65 lab=p2_node}
 C {lab_pin.sym} 1700 -420 0 0 {name=l66 lab=vss}

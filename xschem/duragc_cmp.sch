@@ -107,7 +107,10 @@ C {lab_pin.sym} -850 -70 0 0 {name=l60 lab=vss}
 T {strongarm} 0 -640 0 0 0.3 0.3 {}
 T {dp and dn are not precharged: the strobe edge through a precharge gate drove them
 about 0.1 v above vdd. the tail falls slowly, because a fast tail drew the pair's channel
-charge through the unequal threshold switches and moved the trip point by 3 to 8 mv} 0 -580 0 0 0.2 0.2 {}
+charge through the unequal threshold switches and moved the trip point by 3 to 8 mv.
+m38 shorts sp and sn while strobe is low. without it the high side, held at vdd by one
+minimum precharge device, took the gate charge of m16 and m19 as the low side and its drain
+node rose, and went 0.1 v above vdd} 0 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M13 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l61 lab=tail}
 C {lab_pin.sym} 280 100 0 0 {name=l62 lab=strobe}
@@ -161,7 +164,9 @@ as it precharges through dp or dn. the strobe device sits at the top of each sta
 bottom it left a floating node that kept the last decision and kicked sp or sn as the strobe
 rose, 2.5 mv of hysteresis at the held output. the gates are drawn from devices rather than
 kit cells, whose netlists have no junction areas and leave the series nodes free to swing
-far outside the rails} 800 -780 0 0 0.2 0.2 {}
+far outside the rails. setn, resetn and both rails carry 9 ff each: setn and resetn float once
+strobe has fallen, and the later fall of snb or spb took them 0.14 v below vss, while the
+falling strobe, fastest in xcmpn, took a low rail 0.1 v below vss} 800 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=l97 lab=snb}
 C {lab_pin.sym} 780 -400 0 0 {name=l98 lab=sn}
@@ -243,6 +248,12 @@ T {as m16, negligible after the pair's gain} 140 -262 0 0 0.15 0.15 {}
 T {as m18} 340 -262 0 0 0.15 0.15 {}
 T {minimum, precharge lasts about 5 us} 40 -412 0 0 0.15 0.15 {}
 T {as m20} 190 -412 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -450 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -480 0 1 {name=l243 lab=sn}
+C {lab_pin.sym} 380 -450 0 0 {name=l244 lab=strobe}
+C {lab_pin.sym} 420 -420 0 1 {name=l245 lab=sp}
+C {lab_pin.sym} 420 -450 0 1 {name=l246 lab=vdd}
+T {minimum, equalizes sp and sn, see above} 340 -412 0 0 0.15 0.15 {}
 T {minimum, one gate load} 740 -362 0 0 0.15 0.15 {}
 T {minimum} 740 -512 0 0 0.15 0.15 {}
 T {minimum, one gate load} 1240 -362 0 0 0.15 0.15 {}
@@ -313,6 +324,22 @@ C {lab_pin.sym} 1280 -250 0 0 {name=l240 lab=strobe}
 C {lab_pin.sym} 1320 -220 0 1 {name=l241 lab=belowb}
 C {lab_pin.sym} 1320 -250 0 1 {name=l242 lab=vdd}
 T {as m26} 1240 -212 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 230 0 0 {name=C13 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 200 0 0 {name=l247 lab=setn}
+C {lab_pin.sym} 1200 260 0 0 {name=l248 lab=vss}
+T {9 ff, see the rails note} 1140 268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 230 0 0 {name=C14 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 200 0 0 {name=l249 lab=resetn}
+C {lab_pin.sym} 1300 260 0 0 {name=l250 lab=vss}
+T {as c13} 1240 268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 230 0 0 {name=C15 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 200 0 0 {name=l251 lab=aboveb}
+C {lab_pin.sym} 1400 260 0 0 {name=l252 lab=vss}
+T {as c13} 1340 268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 230 0 0 {name=C16 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 200 0 0 {name=l253 lab=belowb}
+C {lab_pin.sym} 1500 260 0 0 {name=l254 lab=vss}
+T {as c13} 1440 268 0 0 0.15 0.15 {}
 T {wire loads} 0 300 0 0 0.3 0.3 {}
 C {capa.sym} 0 400 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 370 0 0 {name=l177 lab=lp}

@@ -37,3 +37,10 @@ pfet_01v8_lvt 2/0.35          diode at gcp (1.56 V), fed from a mirror of ibn
 The summing nodes then stay between 0.156 and 1.857 V, the outputs between -0.001 and 1.932 V and fbp above -0.077 V. No device of duragc_array is over the limit (worst 2.058 V, XMFOPN), and two of the comparator's 20 devices come under it. In the same trial on the ff_hot settle run, the settling error rises from 0.0021 to 0.0154 mV and the droop from 4.60 to 6.07 mV/ms, both well inside their rows. The three bias branches of the trial draw 34 uA more, and the other corners have not been run.
 
 The feedback plates have a second cause. When p1 rises after a saturated hold, the autozero switch pulls sump from about 1.9 V to the output while fbp is still floating, because p1e and p1 rise within 20 ps of each other. The drop couples through the feedback unit and takes fbp to -0.175 V before XMFVNP holds it, which gives XMFOPP 2.158 V from gate to drain. Raising p1e about 1 ns after p1 in duragc_clkgen (p1e need only lead p1 at the fall) would let the vcm switch hold fbp first. With the clamps above sump no longer sits at 1.9 V in the hold, and fbp stays above -0.077 V without this change.
+
+The clamps as built
+-------------------
+
+duragc_clamp is a leaf of its own beside the drawn array, with the trial's clamp devices and smaller replicas. An nmos of 3/2 um copies 1.5 uA from the ibn unit into a pfet_01v8_lvt diode of 0.42/0.5 um (gcp), and a pmos of the same size copies it into an nfet_01v8_lvt diode of 0.42/0.5 um (gcn). The replica branches draw 3 uA at ibias = 10 uA. At ff_hot gcn sits at 0.56 V and gcp at 1.55 V, and in an operating-point sweep of one summing node a low clamp carries 1.7 mA at vss and 0.19 mA at 0.15 V, a high clamp 0.9 mA at vdd and 0.23 mA at 0.18 V below it. The net leakage of the two clamps on a node is 0.1 pA at 0.99 V and 3 pA at 0.9 V. Twenty fixed-seed samples of the same sweep give a sigma of 0.03 pA between the two summing nodes at 0.99 V and 0.16 pA at 0.9 V.
+
+The clamps' leakage first showed in the settle bench's mismatch samples, because the bootstrapped switches started the hold with the summing nodes 0.2 to 0.3 V below vcm (bootsw-turn-off-crowbar.rst). With that mended, the droop at ff_hot reads 9.7 mV/ms in the nominal run.
