@@ -146,3 +146,21 @@ What was tried and not adopted:
 - A clock source edge of 0.2 ns in place of 1 ns before the bench's kit buffer took 3 % of the iterations off a three-period copy of the profile deck, no more than the spread that small changes of a deck give (the threshold change above moved them by 2.8 %), and was not adopted.
 
 The whole CI run on a clean clone of the commit with these cuts (``bash .ci/run`` under ``/usr/bin/time``, eight cores, nothing else running) needed 26,956 CPU-seconds of user time and 65 minutes 47 seconds, within the ceiling of 30,000 CPU-seconds and 80 minutes. The machine was faster in this run than in the one before: the benches that did not change took 12 to 30 % less time (sfdr 4,804 s against 4,109 s in all, cmp_mm 1,770 s against 1,427 s, startup 1,106 s against 911 s, settle 745 s against 659 s, stab 574 s against 399 s, cmp 378 s against 320 s). Summed over its runs, the gain bench fell from 18,803 s to 14,323 s, the main bench from 2,574 s to 1,861 s, the fw bench from 1,042 s to 856 s and the planted duragc_trip fault from 1,077 s to 300 s. Taking the unchanged benches' ratio of about 0.84 as the machine's share, the cuts saved about 3,100 CPU-seconds, and the same work at the speed of the run before would have needed about 32,000 CPU-seconds, over the ceiling. The margin therefore rests on the machine, and the cost of a period (the clock generator, the decoder and the detector) is where a lasting cut has to come from.
+
+Transistor decoder
+------------------
+
+duragc_dec is now built from transistors with junction areas (276 devices, 51 MIM capacitors and 5 resistors, against the four dfxtp_1 and 15 kit gates, 174 devices, of before), so that no code change overstresses it. The profile deck at tt was run in pairs, the old and the new decoder at the same time with one thread each:
+
+======================================  ==========  ==================  ==================
+Per period                              Kit cells   New, nrd = nrs =    New, every device
+                                                    0.29 um / W         nrd = nrs = 0
+======================================  ==========  ==================  ==================
+CPU (s), first pair                     19.70       25.32
+CPU (s), second pair                    16.95                           20.97
+Circuit equations                       3,581       4,090               3,538
+Accepted time points                    543         560                 557
+Newton iterations                       2,943       3,054               3,014
+======================================  ==========  ==================  ==================
+
+The decoder's series resistances added two nodes a device for nothing that logic needs, and they were set to zero, as in the kit's cells. What remains, about 24 % more CPU a period, is the cost of evaluating the added transistors in every iteration. The time points and iterations rose by 3 %. The plan expected the rebuilt decoder to cost about the same as the kit cells, because a 20-device flip-flop replaces a 24-device one, but the thermometer decode of NAND gates with ordered stacks and the skewed literals took 160 and 48 devices where the kit gates had about 80.

@@ -123,7 +123,7 @@ A later reading of the plan against the specification worked one more sequence t
 Third review
 ------------
 
-With every row of the specification met, the plan gained a full-wave detector and a trip point that holds under mismatch, among later additions. The landed channel was measured outside CI and the new part of the plan was reviewed by reading. The faults below are those of the detector and of the CPU ceiling. Each was fixed in the plan.
+With every row of the specification met, the plan gained a full-wave detector and a trip point that holds under mismatch, among later additions. The landed channel was measured outside CI and the new part of the plan was reviewed by reading. The faults below are those of the detector, of the CPU ceiling and of device stress. Each was fixed in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +154,9 @@ With every row of the specification met, the plan gained a full-wave detector an
      - risks CI
      - A short fw bench in place of modes in the main bench, cmp_mm over about 16 mV in 6 steps, a ceiling of 30,000 CPU-seconds and 80 minutes on 8 cores
      - Met in the last run, with the margin resting on the machine. The whole CI run on a clean clone of the detector's commit needed 34,841 CPU-seconds of user time and 86 minutes on eight cores. After two warm-up periods in the gain, main and fw benches, the main record ending after its last judged hold and the duragc_trip fault run at tt, the next whole run needed 26,956 CPU-seconds and 66 minutes, on a machine about a sixth faster by the benches that did not change; at the earlier speed the same work would need about 32,000 CPU-seconds (doc/cpu.rst). A channel period nearly doubled in cost (main bench 432 to 846 s and gain bench 273 to 533 s at tt, each a single-thread run with eight runs sharing the cores) against the 10 % that was planned. The larger comparator alone added 4 % to the time points of a period in a profile run, xcmpn with duragc_trip another 13 % and 16 % more Newton iterations, and the detector now has about 75 more transistors and 25 more MIM capacitors than before (598 devices in the stress count, against 523). The budget of 10,000 CPU-seconds stands in signoff/pending (ci_cpu)
+
+   * - 21
+     - The stress fixes of the plan missed the comparator, whose latch gates put four devices at 2.10 to 2.12 V in the cmp bench alone at ff_hot, and eight devices of the bootstrapped switches whose cause was not traced
+     - blocks stress
+     - Node capacitance on the comparator's and duragc_trip's stack nodes, the bootstrapped switches traced and mended with the summing-node clamps, the clock generator's gate order and the transistor decoder
+     - stress bench at ff_hot with k stepped through 15, 0, 15, 7 and 8 (schematic cells, extracted array), row stress: 4.09 % over vdd, no device over 2.08 V of 720, the worst the comparator's xm29 to xm31 at 2.061 V, the drawn array 2.049 V and the decoder 2.040 V. The causes found on the way were the summing nodes driven past the rails (clamps, doc/failures/stress-summing-node-overload.rst), the phase lines of the drawn array kicking each other past the rails (line loads, stress-phase-line-coupling.rst), the bootstrapped switch's hold node following p1b and its turn-off pulling the input down (stress-bootsw-hold.rst, bootsw-turn-off-crowbar.rst), the comparator's precharge and floating stack nodes (stress-comparator-nodes.rst) and the decoder's stacks on a code change (decoder-literal-skew.rst). The planted fault tests/faults/clamp_gate_lost.patch ties the low clamps' gates to vss and is caught by row overload_rails_tt (a summing node at -0.138 V in the overload bench at tt)

@@ -17,4 +17,6 @@ buf_2 (x9, one input)                   2.02
 
 When the inputs of a stack switch together in one direction, the device nearest the output can turn off before the one nearest the rail. The node between them is then left floating at the rail, and the later gate edge couples it past the rail through the overlap. The kit's SPICE netlists of the cells carry no junction areas, so those nodes have no diffusion capacitance or diode in the simulation, but with areas of W x 0.29 um added to every device the same run still gives 2.13 to 2.41 V.
 
-Not mended. Slower edges do not help, because the kick on a floating node does not depend on the edge rate. In the decode gates a fix must make the device nearest the rail switch first in every stack, for example by skewing the register outputs through RCs of kit passives and choosing each gate's pin order for that skew. The registers' own worst device (x0, on the slave's feedback stack) is inside the kit cell, where no pin order reaches, so registers that meet the limit through code changes would have to be built from transistors. The same holds for agc_ctrl and for any kit logic that switches at ff_hot. The stress bench should then step k, so that the decoder is judged whatever state its registers start in.
+Slower edges do not help, because the kick on a floating node does not depend on the edge rate.
+
+Fix: duragc_dec is built from transistors with junction areas. Its registers hold through transmission gates, every literal rises with the register and falls 2 to 7 ns later in the order bit 3, 2, 1, 0, and each NMOS stack has the higher bit nearer vss, so its lower device always turns off first. A MIM capacitor on each stack node covers the jumps of k_set that no order can (decoder-code-jumps.rst). In a scratch run of the new decoder alone at ff_hot (schematic netlist, 10 us p1 period, codes 0 to 15 and back with 0 to 15, 15 to 0 and 7 to 8 to 7, k set 25 ns before and 5 ns after the p1 edges, registers starting at 0 or at 15) no device is over 2.079 V, and the worst is 2.056 V. Over all 240 code changes (2 us period) the worst is 2.054 V. The same problem remains in agc_ctrl and in any kit logic that switches at ff_hot, and the stress bench should still step k, so that the decoder is judged whatever state its registers start in.

@@ -62,7 +62,7 @@ Each comparator samples the held output during p2 onto two 200 fF units per side
 
 xcmp decides voutp - voutn > vthp - vthn, and xcmpn, with its inputs crossed, decides voutn - voutp > vthp - vthn. duragc_trip holds the one SR latch that drives trip. The latch is set when any enabled comparator decides above its threshold and reset only once every enabled comparator has decided below, so trip changes at most once per strobe and holds until the next strobe. The pin fw is latched while the strobe is low and gates the strobe of xcmpn, so a change of fw takes effect at the next strobe with no runt on trip. With fw = 0 xcmpn is never strobed and detection is half-wave (trip is 1 when voutp - voutn exceeds vthp - vthn). With fw = 1 trip is 1 when the held output exceeds the threshold in either polarity. Each comparator loads each output by about 0.46 pF in p2, in either mode (model bench, comparator load).
 
-The code k is registered on the rising edge of p1 and decoded to 15 thermometer select lines. It must be stable from 20 ns before that edge to 5 ns after it.
+The code k is registered on the rising edge of p1 and decoded to 15 thermometer select lines. It must be stable from 20 ns before that edge to 5 ns after it. The decoder is built from transistors, and its literals fall one after another (bit 3 first) so that the device at the rail of every stack turns off first. The select lines settle 8 ns (ff_hot) to 17 ns (ss_cold) after the edge, early in the 5 us sampling phase.
 
 An input driven to the rails overloads the channel without overstressing it. duragc_clamp holds each summing node inside the rails with low-VT devices whose gates sit at replica biases (1.5 uA each from the bias), so that a clamp carries hundreds of microamperes with its node near a rail and about a picoampere with it near vcm. The first two half-scale samples after five samples at opposite rails are within 1 mV of the same samples before the overload (row overload). The stress bench steps k through 15, 0, 15, 7 and 8 while the inputs swing from rail to rail with 1 ns edges, and judges every device's VGS, VGD and VDS against vdd + 5 % at ff_hot.
 
