@@ -81,12 +81,14 @@ p1 (sample)                                   clk high, 5 us less the gaps
 p2 (amplify and hold)                         clk low, about 4.98 us
 Gaps between p1 and p2                        at least 5 ns
 p1e, end of sampling                          falls at least 2 ns before p1
+p1e, autozero closing                         rises about 1 ns after p1 (1.0 ns at ff_hot)
 p2e, comparator's sampling instant            falls before p2
 Held output defined                           at the falling edge of p2
 strobe                                        early in p1, once the threshold has settled
 trip valid                                    from 60 ns after the strobe to the next strobe, for 20 mV or more from the threshold
 fw                                            latched while the strobe is low, so a change acts from the next strobe
 k registered by the channel                   rising edge of p1; k stable from 20 ns before to 5 ns after
+Select lines settled                          8 ns (ff_hot) to 17 ns (ss_cold) after p1 rises
 k and trip in agc_ctrl                        falling edge of clk
 ============================================= ===================================================
 
@@ -107,6 +109,15 @@ fw trip is 1 when the held output                             xcmpn
 fw is latched while the strobe is low, and the strobe of xcmpn is taken from a delayed copy of the strobe, so a change of fw in the middle of a hold or a few nanoseconds before a strobe gives neither a runt on xcmpn's strobe nor a stale decision on trip. xcmpn samples in both modes, so the load on the outputs does not depend on fw. Its latch draws no current with fw = 0, and the supply power of the two modes differs by 0.1 uW at tt (191.8 and 191.7 uW) and by 0.3 uW at ff_hot (fw bench, extracted array and schematic netlists of the other cells).
 
 The trip point under mismatch comes from the cmp_mm bench, in which two comparators, one wired as xcmpn, run alone with the clock generator's phases and each finds its trip point by bisection to 0.25 mV at thresholds of 0.2 and 0.8 V, in 30 fixed-seed samples at tt. Its figures are in the characteristics below. The input pair is a regular-VT pair of W = 8 um, L = 6 um, whose vth mismatch dominates, and the latch pairs of W = 4 um, L = 1 um contribute about a sixth of it.
+
+Overload
+--------
+
+An input driven to the rails saturates the channel without overstressing it. duragc_clamp holds each summing node inside the rails with low-VT devices whose gates sit at replica biases. A clamp carries hundreds of microamperes with its node near a rail and about a picoampere with it near vcm, and its two replica branches draw 3 uA at ibias = 10 uA, scaling with the bias. The overload bench, at code 16, takes half-scale samples of both signs, five samples with the inputs at opposite rails, the same half-scale samples, the other polarity's five, and the half-scale samples again. Each of the first two samples after an overload must lie within 1 mV of the same sample before it (row overload), and the summing nodes must stay 50 mV or more inside the rails (row overload_rails). The figures are in the characteristics below.
+
+The clamps' leakage is part of the droop row. In six fixed-seed mismatch samples of the settle bench at ff_hot (extracted array, schematic cells, run outside CI) the droop read 8.3 to 16.0 mV/ms, against 9.7 mV/ms without mismatch and the limit of 20.
+
+Every device stays at or below vdd + 5 % in the stress bench at ff_hot, whose inputs swing from rail to rail with 1 ns edges while k steps through 15, 0, 15, 7 and 8.
 
 Electrical characteristics
 --------------------------
@@ -132,27 +143,27 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - main, extracted array, other cells schematic
    * - Gain error, worst of 16 codes (%)
      - 2
-     - 0.1611
-     - 0.1563
-     - 0.1749
+     - 0.1781
+     - 0.168
+     - 0.197
      - gain, extracted array, other cells schematic
    * - Settling error, 1 V step at code 16 (mV)
      - 1
-     - 0.003698
-     - 0.001601
-     - 0.00912
+     - 0.05561
+     - 5.371
+     - 0.009152
      - settle, extracted array, other cells schematic
    * - Droop of the held output at code 16 (mV/ms)
      - 20
-     - 0.03832
-     - 0.1973
-     - 13.9
+     - 0.02061
+     - 119.7
+     - 9.735
      - settle, extracted array, other cells schematic
    * - SFDR, 1 Vpp at code 1 (dB)
      - 66 min, 72 stretch
-     - 110.9
-     - 84.73
-     - 93.55
+     - 111.9
+     - 75.66
+     - 93.12
      - sfdr, extracted array, other cells schematic
    * - Input-referred noise at code 16, estimate (uV)
      - 120
@@ -162,26 +173,26 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - noise, extracted array, other cells schematic
    * - Power (uW)
      - 500 at tt
-     - 191.8
+     - 197.6
      - 
      - 
      - main, extracted array, other cells schematic
    * - Offset, mean and 3 sigma of 30 samples (mV)
      - 2, stretch 1
-     - -0.121 to 0.0938
+     - -0.0461 to 0.0436
      - 
      - 
      - gain, extracted array, other cells schematic
    * - Gain ratio sigma, worst code, 30 samples (%)
      - 0.3
-     - 0.1043 (code 2)
+     - 0.05193 (code 1)
      - 
      - 
      - gain, extracted array, other cells schematic
    * - Phase margin, worst loop (deg)
      - 60 min
      - 84.87
-     - 63.83
+     - 63.82
      - 85.27
      - stab, extracted array, other cells schematic
    * - Samples from the supply ramp to a valid output
@@ -194,17 +205,17 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - 5
      - 1.241
      - 1.241
-     - 0.9843
+     - 0.9845
      - cmp, extracted array, other cells schematic
    * - Comparator nodes outside the rails (mV)
      - 0
-     - 135.7
-     - 141.9
-     - 126.2
+     - 98.02
+     - 92.43
+     - 104.6
      - cmp, extracted array, other cells schematic
    * - Comparator trip point under mismatch, mean and 3 sigma of 30 samples, both comparators at 0.2 and 0.8 V (mV)
      - 10
-     - -5.62 to 4.1
+     - -5.09 to 4.19
      - 
      - 
      - cmp_mm, extracted array, other cells schematic
@@ -218,8 +229,20 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - 5 at ff_hot
      - 
      - 
-     - 16.13
+     - 4.087
      - stress, extracted array, other cells schematic
+   * - Held sample after an overload at the rails against the same sample before, code 16 (mV)
+     - 1
+     - 0.01461
+     - 0.05416
+     - 0.01821
+     - overload, extracted array, other cells schematic
+   * - Summing nodes inside the rails during the overload (V)
+     - 0.05 min
+     - 0.09016
+     - 0.06777
+     - 0.1536
+     - overload, extracted array, other cells schematic
    * - Array code ratio error, worst code and side (%)
      - 0.3
      - 0.04034
@@ -240,9 +263,9 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
      - array, extracted layout
    * - Model against transistors, gain at codes 1, 8 and 16 (%)
      - 0.5
-     - 0.1082
-     - 0.08547
-     - 0.1297
+     - 0.04949
+     - 0.3294
+     - 0.05471
      - model, Python model with block runs of the extracted array and schematic cells
    * - Samples from a 20 dB step to the settled code, worst of both modes and attack 0 and 15
      - 1024
@@ -371,4 +394,5 @@ Known limits
 ------------
 
 * With fw = 0 detection is half-wave, and negative peaks are not seen (asymmetric record above).
-* Comparator nodes pass a rail for under a nanosecond at clock edges (row cmp_rails), and the rail-to-rail input steps of the stress run drive array switches and stacked logic nodes past vdd + 5 % (row stress). Both rows stand in ``signoff/pending``.
+* Comparator nodes pass a rail by up to about 0.1 V for under a nanosecond at clock edges (row cmp_rails, in ``signoff/pending``). No device passes vdd + 5 % in the stress run.
+* In the last whole run the settle bench at ss_cold read 5.37 mV of settling error and 119.7 mV/ms of droop, against limits of 1 mV and 20 mV/ms, a regression of the overload and decoder changes whose cause is not yet found (rows settle and droop, in ``signoff/pending``).

@@ -19,4 +19,6 @@ When the inputs of a stack switch together in one direction, the device nearest 
 
 Slower edges do not help, because the kick on a floating node does not depend on the edge rate.
 
-Fix: duragc_dec is built from transistors with junction areas. Its registers hold through transmission gates, every literal rises with the register and falls 2 to 7 ns later in the order bit 3, 2, 1, 0, and each NMOS stack has the higher bit nearer vss, so its lower device always turns off first. A MIM capacitor on each stack node covers the jumps of k_set that no order can (decoder-code-jumps.rst). In a scratch run of the new decoder alone at ff_hot (schematic netlist, 10 us p1 period, codes 0 to 15 and back with 0 to 15, 15 to 0 and 7 to 8 to 7, k set 25 ns before and 5 ns after the p1 edges, registers starting at 0 or at 15) no device is over 2.079 V, and the worst is 2.056 V. Over all 240 code changes (2 us period) the worst is 2.054 V. The same problem remains in agc_ctrl and in any kit logic that switches at ff_hot, and the stress bench should still step k, so that the decoder is judged whatever state its registers start in.
+Fix: duragc_dec is built from transistors with junction areas. Its registers hold through transmission gates, every literal rises with the register and falls 2 to 7 ns later in the order bit 3, 2, 1, 0, and each NMOS stack has the higher bit nearer vss, so its lower device always turns off first. A MIM capacitor on each stack node covers the jumps of k_set that no order can (decoder-code-jumps.rst). In a scratch run of the new decoder alone at ff_hot (schematic netlist, 10 us p1 period, codes 0 to 15 and back with 0 to 15, 15 to 0 and 7 to 8 to 7, k set 25 ns before and 5 ns after the p1 edges, registers starting at 0 or at 15) no device is over 2.079 V, and the worst is 2.056 V. Over all 240 code changes (2 us period) the worst is 2.054 V. The same problem remains in agc_ctrl and in any kit logic that switches at ff_hot. The stress bench now steps k through 15, 0, 15, 7 and 8, so that the decoder is judged whatever state its registers start in.
+
+In the channel's stress bench the new decoder's faster select edges then kicked the array's select inverters (inside the drawn array) to 2.092 V, once the decoder's devices had lost their series resistances (nrd = nrs = 0, doc/cpu.rst). The output inverters of sel[15:9] now have L = 0.3 um. The stress bench at ff_hot then has no device over the limit (worst 2.061 V, in the comparator), and the 240 code changes of the decoder alone at ff_hot give 2.054 V at worst.

@@ -21,25 +21,27 @@ The figures come from the last whole sign-off run (`make check`), in which every
 | Parameter | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
 | Held or detector errors at code 8 | 0 | 0 | 0 | 0 | main, extracted array, other cells schematic |
-| Gain error, worst of 16 codes (%) | 2 | 0.1611 | 0.1563 | 0.1749 | gain, extracted array, other cells schematic |
-| Settling error, 1 V step at code 16 (mV) | 1 | 0.003698 | 0.001601 | 0.00912 | settle, extracted array, other cells schematic |
-| Droop of the held output at code 16 (mV/ms) | 20 | 0.03832 | 0.1973 | 13.9 | settle, extracted array, other cells schematic |
-| SFDR, 1 Vpp at code 1 (dB) | 66 min, 72 stretch | 110.9 | 84.73 | 93.55 | sfdr, extracted array, other cells schematic |
+| Gain error, worst of 16 codes (%) | 2 | 0.1781 | 0.168 | 0.197 | gain, extracted array, other cells schematic |
+| Settling error, 1 V step at code 16 (mV) | 1 | 0.05561 | 5.371 | 0.009152 | settle, extracted array, other cells schematic |
+| Droop of the held output at code 16 (mV/ms) | 20 | 0.02061 | 119.7 | 9.735 | settle, extracted array, other cells schematic |
+| SFDR, 1 Vpp at code 1 (dB) | 66 min, 72 stretch | 111.9 | 75.66 | 93.12 | sfdr, extracted array, other cells schematic |
 | Input-referred noise at code 16, estimate (uV) | 120 | 78.15 | 62.54 | 94.38 | noise, extracted array, other cells schematic |
-| Power (uW) | 500 at tt | 191.8 |  |  | main, extracted array, other cells schematic |
-| Offset, mean and 3 sigma of 30 samples (mV) | 2, stretch 1 | -0.121 to 0.0938 |  |  | gain, extracted array, other cells schematic |
-| Gain ratio sigma, worst code, 30 samples (%) | 0.3 | 0.1043 (code 2) |  |  | gain, extracted array, other cells schematic |
-| Phase margin, worst loop (deg) | 60 min | 84.87 | 63.83 | 85.27 | stab, extracted array, other cells schematic |
+| Power (uW) | 500 at tt | 197.6 |  |  | main, extracted array, other cells schematic |
+| Offset, mean and 3 sigma of 30 samples (mV) | 2, stretch 1 | -0.0461 to 0.0436 |  |  | gain, extracted array, other cells schematic |
+| Gain ratio sigma, worst code, 30 samples (%) | 0.3 | 0.05193 (code 1) |  |  | gain, extracted array, other cells schematic |
+| Phase margin, worst loop (deg) | 60 min | 84.87 | 63.82 | 85.27 | stab, extracted array, other cells schematic |
 | Samples from the supply ramp to a valid output | 10 | 2 | 1 | 2 | startup, extracted array, other cells schematic |
-| Comparator trip point against the threshold (mV) | 5 | 1.241 | 1.241 | 0.9843 | cmp, extracted array, other cells schematic |
-| Comparator nodes outside the rails (mV) | 0 | 135.7 | 141.9 | 126.2 | cmp, extracted array, other cells schematic |
-| Comparator trip point under mismatch, mean and 3 sigma of 30 samples, both comparators at 0.2 and 0.8 V (mV) | 10 | -5.62 to 4.1 |  |  | cmp_mm, extracted array, other cells schematic |
+| Comparator trip point against the threshold (mV) | 5 | 1.241 | 1.241 | 0.9845 | cmp, extracted array, other cells schematic |
+| Comparator nodes outside the rails (mV) | 0 | 98.02 | 92.43 | 104.6 | cmp, extracted array, other cells schematic |
+| Comparator trip point under mismatch, mean and 3 sigma of 30 samples, both comparators at 0.2 and 0.8 V (mV) | 10 | -5.09 to 4.19 |  |  | cmp_mm, extracted array, other cells schematic |
 | Wrong decisions and extra trip transitions, both detector modes, code 1 | 0 | 0 | 0 | 0 | fw, extracted array, other cells schematic |
-| Largest device voltage above vdd (%) | 5 at ff_hot |  |  | 16.13 | stress, extracted array, other cells schematic |
+| Largest device voltage above vdd (%) | 5 at ff_hot |  |  | 4.087 | stress, extracted array, other cells schematic |
+| Held sample after an overload at the rails against the same sample before, code 16 (mV) | 1 | 0.01461 | 0.05416 | 0.01821 | overload, extracted array, other cells schematic |
+| Summing nodes inside the rails during the overload (V) | 0.05 min | 0.09016 | 0.06777 | 0.1536 | overload, extracted array, other cells schematic |
 | Array code ratio error, worst code and side (%) | 0.3 | 0.04034 | 0.03562 | 0.04603 | array, extracted layout |
 | Array p against n, worst code (%) | 0.1 | 0.03541 | 0.03224 | 0.03704 | array, extracted layout |
 | Array area (um2) | reported | 19602 |  |  | array, extracted layout |
-| Model against transistors, gain at codes 1, 8 and 16 (%) | 0.5 | 0.1082 | 0.08547 | 0.1297 | model, Python model with block runs of the extracted array and schematic cells |
+| Model against transistors, gain at codes 1, 8 and 16 (%) | 0.5 | 0.04949 | 0.3294 | 0.05471 | model, Python model with block runs of the extracted array and schematic cells |
 | Samples from a 20 dB step to the settled code, worst of both modes and attack 0 and 15 | 1024 | 503 | 503 | 503 | model, Python model with block runs of the extracted array and schematic cells |
 | Trips after the code has settled, worst of both modes and attack 0 and 15 | 0 | 0 | 0 | 0 | model, Python model with block runs of the extracted array and schematic cells |
 | Samples beyond full scale after the code has settled, asymmetric record, full-wave | 0 | 0 | 0 | 0 | model, Python model with block runs of the extracted array and schematic cells |
@@ -85,26 +87,27 @@ duragc_array is drawn by `layout/duragc_array.tcl` on an 8 by 8 grid of MIM unit
 <!-- benches: generated by make results -->
 | Bench | Purpose | Rows | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|---|---|
-| main | Whole channel at code 8 in full-wave mode: tone, held samples at the threshold plus and minus 20 mV, late code step | main_tt, main, power | 616 | 650 | 593 |
-| gain | Zero sample at code 16 and one sample at every code, 30 mismatch samples at tt | gain, offset, ratio_n1 to ratio_n16 | 437 | 462 | 452 |
-| settle | 1 V steps at code 16 against the same samples held for 25 and 50 us | settle, droop | 218 | 223 | 216 |
-| sfdr | Code 1, 1 Vpp, coherent 64-sample record | sfdr, sfdr_stretch | 1329 | 1456 | 1322 |
-| noise | .noise of the sampling and hold configurations, with kT/C | noise | 3 | 2 | 2 |
-| stab | Loop gain of the p1, p2 and CMFB loops, opamp gain against swing | stability | 144 | 69 | 186 |
-| startup | Supply ramp from all nodes at 0 V | startup | 289 | 317 | 304 |
-| stress | Rail-to-rail inputs at ff_hot, every device's VGS, VGD and VDS | stress |  |  | 205 |
-| cmp | Comparator with the clock generator's phases: trip point, rails, runt pulses | cmp_trip, cmp_rails, cmp_runts | 92 | 131 | 94 |
-| cmp_mm | Two comparators alone, one wired for negative peaks, bisection to 0.25 mV over about 31 mV at 0.2 and 0.8 V, 30 mismatch samples at tt (time of one of the 60 runs) | cmp_offset, cmp_offset_neg | 23 |  |  |
-| fw | Whole channel at code 1 in both detector modes: samples about the threshold, a polarity reversal, fw changes | fw_decisions, fw_decisions_tt | 279 | 299 | 276 |
-| dec | Decoder alone through every code | dec_codes | 17 | 16 | 18 |
-| array | Extracted array alone: each code's capacitance against the feedback unit | array_ratio, array_sides | 6 | 7 | 6 |
-| model | Block runs for the model's parameters, transistors at codes 1, 8 and 16, AGC records in the model in both modes | model_gain, agc_reach, agc_quiet, agc_asym | 231 | 231 | 199 |
-| ctrl | agc_ctrl in Icarus replaying the model's trip sequences | ctrl_bench | 2 |  |  |
+| main | Whole channel at code 8 in full-wave mode: tone, held samples at the threshold plus and minus 20 mV, late code step | main_tt, main, power | 743 | 771 | 732 |
+| gain | Zero sample at code 16 and one sample at every code, 30 mismatch samples at tt | gain, offset, ratio_n1 to ratio_n16 | 542 | 572 | 555 |
+| settle | 1 V steps at code 16 against the same samples held for 25 and 50 us | settle, droop | 276 | 294 | 266 |
+| sfdr | Code 1, 1 Vpp, coherent 64-sample record | sfdr, sfdr_stretch | 1583 | 1685 | 1616 |
+| noise | .noise of the sampling and hold configurations, with kT/C | noise | 2 | 2 | 2 |
+| stab | Loop gain of the p1, p2 and CMFB loops, opamp gain against swing | stability | 112 | 67 | 189 |
+| startup | Supply ramp from all nodes at 0 V | startup | 371 | 374 | 366 |
+| stress | Rail-to-rail inputs and code steps at ff_hot, every device's VGS, VGD and VDS | stress |  |  | 288 |
+| overload | Code 16, half-scale samples before and after five samples with the inputs at opposite rails, both polarities | overload, overload_rails, overload_rails_tt | 473 | 502 | 490 |
+| cmp | Comparator with the clock generator's phases: trip point, rails, runt pulses | cmp_trip, cmp_rails, cmp_runts | 89 | 101 | 96 |
+| cmp_mm | Two comparators alone, one wired for negative peaks, bisection to 0.25 mV over about 31 mV at 0.2 and 0.8 V, 30 mismatch samples at tt (time of one of the 60 runs) | cmp_offset, cmp_offset_neg | 25 |  |  |
+| fw | Whole channel at code 1 in both detector modes: samples about the threshold, a polarity reversal, fw changes | fw_decisions, fw_decisions_tt | 334 | 369 | 342 |
+| dec | Decoder alone through every code | dec_codes | 33 | 30 | 26 |
+| array | Extracted array alone: each code's capacitance against the feedback unit | array_ratio, array_sides | 5 | 5 | 6 |
+| model | Block runs for the model's parameters, transistors at codes 1, 8 and 16, AGC records in the model in both modes | model_gain, agc_reach, agc_quiet, agc_asym | 265 | 280 | 258 |
+| ctrl | agc_ctrl in Icarus replaying the model's trip sequences | ctrl_bench | 3 |  |  |
 | reset | agc_ctrl reset test in Icarus | ctrl_reset | 0 |  |  |
-| flow | agc_ctrl through the OpenROAD flow on sky130hd, timed at slow and fast | ctrl_route, ctrl_setup, ctrl_hold | 236 |  |  |
+| flow | agc_ctrl through the OpenROAD flow on sky130hd, timed at slow and fast | ctrl_route, ctrl_setup, ctrl_hold | 195 |  |  |
 <!-- end of benches -->
 
-The times are the elapsed seconds of one single-thread run in the last whole CI run on a clean clone, in which eight runs shared eight cores with nothing else running. That whole run needed 26,956 CPU-seconds of user time and 66 minutes, within the plan's ceiling of 30,000 CPU-seconds and 80 minutes. The run before it needed 34,841 CPU-seconds and 86 minutes, after the full-wave detector nearly doubled the cost of a channel period; the warm-up and record cuts between the two saved about 3,100 CPU-seconds, and a faster machine the rest, so at the earlier speed the same work would again be over the ceiling (signoff/pending, doc/cpu.rst). The cmp_mm time is that of one of its 60 runs. The model, ctrl, reset and flow benches are command benches, whose time runs from the command's start to its log. The cost of a channel period, and what was done to cut it, is in doc/cpu.rst.
+The times are the elapsed seconds of one single-thread run in the last whole CI run on a clean clone, in which eight runs shared eight cores with nothing else running. That whole run needed 34,690 CPU-seconds of user time and 86 minutes, over the plan's ceiling of 30,000 CPU-seconds and 80 minutes (signoff/pending, ci_cpu). The run before it needed 26,956 CPU-seconds and 66 minutes. The transistor decoder costs about a quarter more CPU a channel period than the kit cells did, in paired profile runs, and the overload bench and the clamp fault add their own runs (doc/cpu.rst). The cmp_mm time is that of one of its 60 runs. The model, ctrl, reset and flow benches are command benches, whose time runs from the command's start to its log. The cost of a channel period, and what was done to cut it, is in doc/cpu.rst.
 
 ## Commands
 
