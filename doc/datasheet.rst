@@ -395,4 +395,4 @@ Known limits
 
 * With fw = 0 detection is half-wave, and negative peaks are not seen (asymmetric record above).
 * Comparator nodes pass a rail by up to about 0.1 V for under a nanosecond at clock edges (row cmp_rails, in ``signoff/pending``). No device passes vdd + 5 % in the stress run.
-* In the last whole run the settle bench at ss_cold read 5.37 mV of settling error and 119.7 mV/ms of droop, against limits of 1 mV and 20 mV/ms, a regression of the overload and decoder changes whose cause is not yet found (rows settle and droop, in ``signoff/pending``).
+* In the last whole run the settle bench at ss_cold read 5.37 mV of settling error and 119.7 mV/ms of droop, against limits of 1 mV and 20 mV/ms, a regression that reruns of the deck trace to the clock generator's phase-line loads (rows settle and droop, in ``signoff/pending``).
