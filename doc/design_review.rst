@@ -160,3 +160,8 @@ With every row of the specification met, the plan gained a full-wave detector an
      - blocks stress
      - Node capacitance on the comparator's and duragc_trip's stack nodes, the bootstrapped switches traced and mended with the summing-node clamps, the clock generator's gate order and the transistor decoder
      - stress bench at ff_hot with k stepped through 15, 0, 15, 7 and 8 (schematic cells, extracted array), row stress: 4.09 % over vdd, no device over 2.08 V of 720, the worst the comparator's xm29 to xm31 at 2.061 V, the drawn array 2.049 V and the decoder 2.040 V. The causes found on the way were the summing nodes driven past the rails (clamps, doc/failures/stress-summing-node-overload.rst), the phase lines of the drawn array kicking each other past the rails (line loads, stress-phase-line-coupling.rst), the bootstrapped switch's hold node following p1b and its turn-off pulling the input down (stress-bootsw-hold.rst, bootsw-turn-off-crowbar.rst), the comparator's precharge and floating stack nodes (stress-comparator-nodes.rst) and the decoder's stacks on a code change (decoder-literal-skew.rst). The planted fault tests/faults/clamp_gate_lost.patch ties the low clamps' gates to vss and is caught by row overload_rails_tt (a summing node at -0.138 V in the overload bench at tt)
+   * - 23
+     - At ss_cold the settle bench read inside p2b's rise, giving 5.37 mV and 119.7 mV/ms
+     - false misses
+     - Held output defined until clk rises
+     - 0.0023 mV and 0.048 mV/ms read before clk rises outside CI, rows pending

@@ -19,4 +19,4 @@ The phase order makes some of these edges arrive while the neighbour is held at 
 
 Fix, in duragc_clkgen: a MIM load of 8 x 8 um (about 140 fF) on each of the six lines, and p1eb driven by an inv_2. In a 26 us copy of the stress run at ff_hot (code steps, no overload) every phase line then stays between -0.051 and 2.031 V, and no driver is over the limit. Drivers of size 4 on the same loads gave -0.045 to 2.032 V and were not kept.
 
-The loads broke the settle bench at ss_cold. In the whole CI run of the commit that added them the settling error at ss_cold read 5.37 mV and the droop 119.7 mV/ms (limits 1 mV and 20 mV/ms). Reruns of that ss_cold deck with one cell swapped at a time give 0.0054 mV and 0.012 mV/ms with the clock generator of before, and 0.059 mV and 0.002 mV/ms with the new clock generator less the six loads (p1eb on an inv_1). The bootstrapped switch of before, the clamps turned off and the comparator of before each leave the failure unchanged. Why the loads act at ss_cold alone has not been found, and the loads are still in the design. The settle and droop rows stand in signoff/pending.
+After the loads went in, the whole CI run read a settling error of 5.37 mV and a droop of 119.7 mV/ms at ss_cold (limits 1 mV and 20 mV/ms), and the figures were first put down to the loads, because reruns of that deck with the clock generator of before, or with the new one less its six loads, read within the limits. That cause is withdrawn. The settle bench reads each held value 2 ns before p2's midpoint. In a run of the ss_cold deck with p2b, p2e and clk saved as well (extracted array, other cells schematic), p2b reaches 10 % of vdd 0.6 ns before that read and vdd/2 0.5 ns after it, and the output has moved about 3 mV by the read as the hold-phase switches begin to open. Up to 1 ns before clk rises the held output is flat, and read there the settling error is 0.0023 mV and the droop 0.048 mV/ms. The swaps changed the phase lines' loads and with them the timing of p2b's edge against the read. Those reruns saved neither p2b nor the output before clk rises, so they show no change in the held value. The held output is defined until clk rises (datasheet, Timing), the loads stay in the design, and the settle and droop rows stand in signoff/pending until the bench reads before clk rises.

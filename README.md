@@ -52,6 +52,8 @@ The figures come from the last whole sign-off run (`make check`), in which every
 | agc_ctrl worst hold slack, slow and fast, 5 % derate (ns) | 0 min | 0.2042 |  |  | flow, routed layout, OpenROAD |
 <!-- end of key parameters -->
 
+The settle bench reads each held value 2 ns before p2's midpoint. At ss_cold p2b has begun to rise by then and the output has moved about 3 mV as the hold-phase switches begin to open, so the settling and droop figures at ss_cold show the end-of-hold switching and not settling. The held output is defined until clk rises ([datasheet](doc/datasheet.rst), Timing). Read 1 ns before clk rises, in a run of the same deck at ss_cold outside CI with p2b, p2e and clk saved as well, the settling error is 0.0023 mV and the droop 0.048 mV/ms (settle bench, extracted array, other cells schematic). The two rows stay in [signoff/pending](signoff/pending) until the bench reads before clk rises.
+
 The SFDR figures are limited by the simulator at the CI's reltol of 1e-4, where a single held sample with a step error at a clock edge sets the spur (doc/failures/edge-step-error.rst). The same record at tt gave 97.15 dB at both 1e-5 and 5e-6 (doc/records/sfdr_reltol.txt), on an earlier revision with both autozero PMOS fingers standard-VT and the first CMFB; it has not been rerun since. The runs at the crossings of the specification's ranges are in doc/records/crossings.md, and the gain bench's mismatch samples at ss_cold and ff_hot in doc/records/mismatch_corners.md.
 
 ## Operation
