@@ -166,3 +166,5 @@ Newton iterations                       2,943       3,054               3,014
 The decoder's series resistances added two nodes a device for nothing that logic needs, and they were set to zero, as in the kit's cells. What remains, about 24 % more CPU a period, is the cost of evaluating the added transistors in every iteration. The time points and iterations rose by 3 %. The plan expected the rebuilt decoder to cost about the same as the kit cells, because a 20-device flip-flop replaces a 24-device one, but the thermometer decode of NAND gates with ordered stacks and the skewed literals took 160 and 48 devices where the kit gates had about 80.
 
 The whole CI run on a clean clone of the commit with the transistor decoder, the clamps and the overload bench (``bash .ci/run`` under ``/usr/bin/time``, eight cores, nothing else running) needed 34,690 CPU-seconds of user time and 86 minutes, over the plan's ceiling of 30,000 CPU-seconds and 80 minutes. No cut was made for it yet, and the item stands in signoff/pending (ci_cpu).
+
+The next whole CI run on a clean clone, of a commit that changed documents alone and so added no channel period, needed 14,174 CPU-seconds of user time and 34 minutes on another machine, within the ceiling. Every bench took 2.3 to 2.7 times less there (settle 102 s against 276 s at tt, sfdr 677 s against 1,583 s), so the ceiling is met on one machine and missed on the other with the same work.

@@ -92,7 +92,7 @@ Select lines settled                          8 ns (ff_hot) to 17 ns (ss_cold) a
 k and trip in agc_ctrl                        falling edge of clk
 ============================================= ===================================================
 
-The output moves once p2b rises, before p2 falls, by about 3 mV at ss_cold as the hold-phase switches begin to open, so the next stage must take the held output before clk rises. The comparators sample it when p2e falls, before that movement.
+The output moves once p2b rises, before p2 falls, as the hold-phase switches begin to open, so the next stage must take the held output before clk rises. The comparators sample it when p2e falls, before that movement.
 
 The channel registers k at the start of sampling, so a new code takes effect on the next sample. agc_ctrl captures trip and updates k on the falling edge of clk, half a period away from the channel's capture. A trip therefore acts on the second sample after the one that caused it. In the fw bench, whose samples lie 20 mV or more from the threshold, trip settled 15 to 37 ns after the strobe at tt and up to 56 ns after it at ss_cold, because the comparator's tail switch is slow on purpose (doc/failures/comparator-strobe-kick.rst).
 
@@ -320,7 +320,7 @@ Every figure comes from the last whole sign-off run (``make check``). The channe
 
 .. end of key parameters
 
-The settle bench reads each held value 2 ns before p2's midpoint. At ss_cold p2b has begun to rise by then and the output has moved about 3 mV, so the settling and droop figures at ss_cold show the end-of-hold switching and not settling (Timing). Read 1 ns before clk rises, in a run of the same deck at ss_cold outside CI with p2b, p2e and clk saved as well, the settling error is 0.0023 mV and the droop 0.048 mV/ms (settle bench, extracted array, other cells schematic).
+The settle bench reads each held value 2 ns before p2's midpoint, after the held output's end when clk rises (Timing). In a run of the settle deck at ss_cold outside CI with p2b, p2e and clk saved as well (extracted array, other cells schematic), p2b has begun to rise by that read and the output has moved about 3 mV, so the settling and droop figures at ss_cold show the end-of-hold switching and not settling. Read 1 ns before clk rises in that run, the settling error is 0.0023 mV and the droop 0.048 mV/ms.
 
 The controller's rows come from its own benches, which no corner enters, and from its layout flow, which times a slow and a fast corner.
 
