@@ -167,4 +167,4 @@ The decoder's series resistances added two nodes a device for nothing that logic
 
 The whole CI run on a clean clone of the commit with the transistor decoder, the clamps and the overload bench (``bash .ci/run`` under ``/usr/bin/time``, eight cores, nothing else running) needed 34,690 CPU-seconds of user time and 86 minutes, over the plan's ceiling of 30,000 CPU-seconds and 80 minutes. No cut was made for it yet, and the item stands in signoff/pending (ci_cpu).
 
-The next whole CI run on a clean clone, of a commit that changed documents alone and so added no channel period, needed 14,174 CPU-seconds of user time and 34 minutes on another machine, within the ceiling. Every bench took 2.3 to 2.7 times less there (settle 102 s against 276 s at tt, sfdr 677 s against 1,583 s), so the ceiling is met on one machine and missed on the other with the same work.
+The next whole CI run on a clean clone, of a commit that changed documents alone and so added no channel period, needed 14,174 CPU-seconds of user time and 34 minutes on another machine, within the ceiling. Every bench took 2.3 to 2.7 times less there (settle 102 s against 276 s at tt, sfdr 677 s against 1,583 s), so the ceiling is met on one machine and missed on the other with the same work. A whole run of the commit after it, which changed documents alone, needed 12,646 CPU-seconds and 31 minutes on the faster machine.

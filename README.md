@@ -109,7 +109,7 @@ duragc_array is drawn by `layout/duragc_array.tcl` on an 8 by 8 grid of MIM unit
 | flow | agc_ctrl through the OpenROAD flow on sky130hd, timed at slow and fast | ctrl_route, ctrl_setup, ctrl_hold | 87 |  |  |
 <!-- end of benches -->
 
-The times are the elapsed seconds of one single-thread run in the last whole CI run on a clean clone, in which eight runs shared eight cores with nothing else running. That whole run needed 14,174 CPU-seconds of user time and 34 minutes, within the plan's ceiling of 30,000 CPU-seconds and 80 minutes. Its circuits and decks were those of the run before, which needed 34,690 CPU-seconds and 86 minutes on another machine, so the margin rests on the machine (signoff/pending, ci_cpu). The transistor decoder costs about a quarter more CPU a channel period than the kit cells did, in paired profile runs, and the overload bench and the clamp fault add their own runs (doc/cpu.rst). The cmp_mm time is that of one of its 60 runs. The model, ctrl, reset and flow benches are command benches, whose time runs from the command's start to its log. The cost of a channel period, and what was done to cut it, is in doc/cpu.rst.
+The times are the elapsed seconds of one single-thread run in the whole CI run on a clean clone of commit 7951d47, in which eight runs shared eight cores with nothing else running. That whole run needed 14,174 CPU-seconds of user time and 34 minutes, within the plan's ceiling of 30,000 CPU-seconds and 80 minutes. Its circuits and decks were those of the run before, which needed 34,690 CPU-seconds and 86 minutes on another machine, so the margin rests on the machine (signoff/pending, ci_cpu). The transistor decoder costs about a quarter more CPU a channel period than the kit cells did, in paired profile runs, and the overload bench and the clamp fault add their own runs (doc/cpu.rst). The cmp_mm time is that of one of its 60 runs. The model, ctrl, reset and flow benches are command benches, whose time runs from the command's start to its log. The cost of a channel period, and what was done to cut it, is in doc/cpu.rst.
 
 ## Commands
 
